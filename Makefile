@@ -10,6 +10,7 @@ BENCH ?= pulse
 all: sequencer-netlist
 
 include scripts/sequencer.mk
+-include layout/layout.mk
 
 # the test command of the project: unit tests, then every sign-off configuration whole
 test: pytest signoff

@@ -1,5 +1,6 @@
 * host side of the channel: supply, bias current, detector and load
-vsupply vdd 0 {vdd}
+vsupply vdds 0 {vdd}
+rsupply vdds vdd 0.3 $ supply line and bond wire
 vhost vddh 0 {vdd}
 
 * bias current through a mirror, so the pin sees a real compliance
