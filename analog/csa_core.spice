@@ -1,5 +1,5 @@
 * charge-sensitive amplifier: folded cascode with the compressing feedback capacitor
-.subckt csa_core in out fb rst vbn vbp pd pdb vdd vss
+.subckt csa_core in out fb rst clear vbn vbp pd pdb vdd vss
 
 * input device
 xmin fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=45 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 400 uA in moderate inversion; lvt keeps vin high enough for the 2 pC swing

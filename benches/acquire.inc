@@ -7,4 +7,4 @@ rlrst lrst csa_rst 1k
 rlbst lbst boost 1k
 .include analog/shaper.spice
 .include analog/front.spice
-xdut in out ibias bias_on csa_rst boost vdd 0 front
+xdut in out ibias bias_on csa_rst 0 boost vdd 0 front

@@ -4,11 +4,11 @@ csa_loop: csa loop gain at rest and in compression
 .include analog/shaper.spice
 vlbias lbias 0 {vdd}
 rlbias lbias bias_on 1k
-xbias ibias bias_on vbn vbp pd pdb vdd 0 bias
+xbias ibias bias_on 0 vbn vbp pd pdb vdd 0 bias
 xref vref vbn vdd 0 kink_reference
 xkrum in csa_out vref 0 vbn vbp pd pdb vdd 0 krummenacher
 xshp csa_out out vbn vbp vdd 0 shaper
-xcsa in csa_out fb 0 vbn vbp pd pdb vdd 0 csa_core
+xcsa in csa_out fb 0 0 vbn vbp pd pdb vdd 0 csa_core
 
 * loop break between the amplifier output and its feedback capacitor
 vi fb csa_out dc 0 ac 0

@@ -10,9 +10,9 @@ vens ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 * acquiring copy of the csa and krummenacher, whose slow node gives the value held through power-down
 vacq lacq 0 {vdd}
 racq lacq acq_on 1k
-xacqbias ibiasacq acq_on vbnacq vbpacq pdacq pdbacq vdd 0 bias
+xacqbias ibiasacq acq_on 0 vbnacq vbpacq pdacq pdbacq vdd 0 bias
 xacqref vrefacq vbnacq vdd 0 kink_reference
-xacqcsa inacq csaacq csaacq 0 vbnacq vbpacq pdacq pdbacq vdd 0 csa_core
+xacqcsa inacq csaacq csaacq 0 0 vbnacq vbpacq pdacq pdbacq vdd 0 csa_core
 xacqkrum inacq csaacq vrefacq 0 vbnacq vbpacq pdacq pdbacq vdd 0 krummenacher
 xhostacq ibiasacq hb vddh vddh sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 ddetacq inacq detacq ddet
