@@ -18,7 +18,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: sequencer-netlist
+signoff: sequencer-netlist sequencer-cosim
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -1,163 +1,73 @@
 * krummenacher continuous reset with leakage compensation
 .subckt krummenacher in out vref boost vbn vbp pd pdb vdd vss
 
-* level shifters
-xmfo vdd out osh vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops csa_out so the pair's source stays below vdd; lvt, sized to split the headroom between m1 and the tail
-xmfr vdd vref rsh vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmfo
-xmso osh vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
-xmsr rsh vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
+* fixed part of the tail
+xmrs1 vdd vbp nr1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series give about 12 nA from the 2 uA line
+xmrs2 nr1 vbp nr2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
+xmrs3 nr2 vbp nr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
+xmrd nr nr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=48 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 48 units, so one unit carries about 0.25 nA
+xmt0a kt nr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fixed tail, two units
+xmt0b kt nr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fixed tail, two units
+xmk0 k4 nr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the fixed tail, taken from the slow node
 
-* tail
-xmt1 vdd vbp t1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twelve in series give 3 nA from the 2 uA line; narrow devices carry more than w/l says
-xmt2 t1 vbp t2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmt3 t2 vbp t3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmt4 t3 vbp t4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmt5 t4 vbp t5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmt6 t5 vbp t6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmt7 t6 vbp t7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmt8 t7 vbp t8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmt9 t8 vbp t9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmt10 t9 vbp t10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmt11 t10 vbp t11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmt12 t11 vbp ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
+* tail part that follows m4
+xmt4a kt k4 m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of m4
+xmt4b kt k4 m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of m4
+xmtc ks vbn kt vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode puts the tail's drains near ck, as m4's, so the copies track m4 at every corner
 
-* pair, m1 is 25 units of m2; m1's gate x comes from the replica below
-xm1_0 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_1 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_2 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_3 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_4 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_5 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_6 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_7 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_8 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_9 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_10 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_11 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_12 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_13 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_14 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_15 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_16 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_17 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_18 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_19 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_20 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_21 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_22 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_23 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1_24 in x ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm2 k4 osh ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow and long for a vsg that keeps m1 in saturation
+* pair
+xm1 n1 out ks vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long: its gate-source voltage exceeds the return diode's, which keeps m1 saturated with csa_out near vdd
+xm2 n2 vref ks vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to m1, so the pair balances at out = vref
 
+* return of m1 to the input
+xmr1d n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ not lvt: at 70 C an lvt diode at 0.3 nA sits near zero bias and the mirror loses its ratio
+xmr1o in n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1, saturated with 0.12 V under vdd in subthreshold
 
-* replica pair for the leakage correction
-* the pair must tilt towards m2 as the leakage grows, which pulls the rest up to 0.25 V below vref at
-* 50 nA. in the replica m2r sits on rsh and a loop through y sets m1r's gate x until m2r carries m4's
-* current, so x is the m1 gate voltage that balances the main pair with osh at rsh, whatever the leakage.
-xm1r_0 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_1 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_2 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_3 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_4 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_5 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_6 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_7 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_8 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_9 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_10 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_11 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_12 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_13 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_14 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_15 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_16 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_17 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_18 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_19 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_20 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_21 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_22 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_23 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm1r_24 vss xr ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xm2r y rsh ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-xmrt1 vdd vbp rt1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica tail, as xmt1 to xmt12
-xmrt2 rt1 vbp rt2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmrt3 rt2 vbp rt3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmrt4 rt3 vbp rt4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmrt5 rt4 vbp rt5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmrt6 rt5 vbp rt6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmrt7 rt6 vbp rt7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmrt8 rt7 vbp rt8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmrt9 rt8 vbp rt9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmrt10 rt9 vbp rt10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmrt11 rt10 vbp rt11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xmrt12 rt11 vbp ksr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
-xm4c y ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of m4
-xcy y vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, the dominant pole of the replica loop
-xmya xr y vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverts y onto xr
-xmyl xr xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode load keeps xr low-impedance; lvt lets xr reach vdd - 0.4 V at 50 nA
-xmxh xr pdb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x through power-down; a gate pair, as x spans 0.5 V to vdd - 0.3 V
-xmxhp xr pd x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pmos half of the hold switch
-xcx x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds x
+* m2 into the slow node
+xmr2d n2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmr1d
+xmr2o c2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1
+xmr2c k4 vbp c2 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode holds xmr2o near the diode's source-drain voltage
 
-* slow path
+* slow node
+* k4 takes m2's current and gives back half the tail, so ck integrates the pair's imbalance and the
+* pair sits balanced at every leakage. m3 and the tail copies hang on k4, behind the hold switch
 xm4 k4 k4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit diode
-xm3_0 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_1 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_2 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_3 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_4 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_5 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_6 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_7 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_8 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_9 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_10 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_11 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_12 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_13 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_14 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_15 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_16 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_17 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_18 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_19 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_20 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_21 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_22 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_23 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xm3_24 in ck m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 25 of them sink the leakage
-xck ck vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87 $ 15 pF slow node, for the reset-loop margin at 50 nA
+xmh k4 pdb ck vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold switch, long for a low off current
+xck vss ck vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 m=27 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 75 pF in accumulation, n-well on vss
+xm3 in k4 m3s vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N = 40 units of m4
+xmx k4 n1 in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charges the slow node once the input rises past vdd, which breaks the latch of a railed csa
+xmhs m3s pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stops the sink and the tail in power-down
 
-* wake-up boost, proportional ota
-xmpt vdd vbp pt vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 50 nA, sets the boost loop near 4 Mrad/s
-xmps pt boostb ps vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ tail switch
-xmp1 in rsh ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow for a high vsg, so its drain on the input stays in saturation
-xmp2 pm osh ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xmp1
-xmpd pm pm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror load takes away the quiescent current
-xmpm in pm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror load
-xmpo pm boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the mirror gate when boost ends; left floating it kept sinking from the input
-
-* boost enable
-xmbip boostb boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+* wake-up boost
+* two offset pairs drive k4 only while csa_out is far from vref, so the boost pushes microamperes into
+* a slow node that is far off and leaves a settled loop alone. their quiescent transconductance is kept
+* small, as a linear boost through m3 would see the loop gain change a hundredfold with the leakage
+xmbi boostb boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 xmbin boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ inverter
+xmbt bt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 2 uA
+xmbs bs boost bt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch
+xmb1 vdd out bs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ holds the tail near rest
+xmb2 pb vref bs vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ takes it once csa_out is low
+xmbpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
+xmbqb k4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources into the slow node
+xmbub pb boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shuts the mirror off after boost
+xmct ct vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 2 uA
+xmcs cs boost ct vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch
+xmc1 vdd vref cs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ holds the tail near rest
+xmc2 pc out cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ takes it once csa_out is high
+xmcpc pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
+xmcqc nc pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1
+xmcnc nc nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
+xmcnk k4 nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks from the slow node
+xmcuc pc boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shuts the mirrors off after boost
+xmcdn nc boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shuts the mirrors off after boost
 
 * large-signal discharge
-* out of the high-gain range the pair alone returns only m1's few nA, so a 2 pC hit would hold the
-* slow node wound up for hundreds of us. below a threshold some 0.3 V under the rest this pair sinks up
-* to 30 nA from the input; slow enough to leave the shaper peak of such charges nearly whole.
-xmft vdd vref tsh vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ strong inversion, so tsh sits about 0.35 V under rsh
-xmfs tsh vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
-xmdt1 vdd vbp dt1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, about 30 nA
-xmdt2 dt1 vbp dts vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack
-xmd1 dd osh dts vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ takes the tail once csa_out falls past the threshold
-xmd2 vss tsh dts vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds it otherwise
-xmdd dd dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
-xmdm in dd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink from the input
-
-* hold in power-down
-xmh k4 pdb ck vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens so ck keeps the leakage setting
-xmhs m3s pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stops the sink while the input drifts
+* md1 is a wide lvt device and md2 a long regular one, so md1 holds the tail until csa_out falls about
+* 0.35 V below vref; past that md2 sinks the tail straight from the input
+xmd1 vdd out ds vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ wide lvt, weak inversion
+xmd2 in vref ds vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ regular vt and 1/400 of md1's w/l: carries about 1e-4 of the tail at rest
+xmdt ds vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 60 nA, removes 2 pC in some 40 us
 
 cwi in vss 5f $ wire load
 .ends

@@ -3,7 +3,8 @@ powerdown: supply current with en low and the clock running
 .include benches/host.inc
 .include benches/logic.inc
 
-* at the default reltol the counter flops race through clock edges crossed in one or two steps
+* the sequencer is kit cells here, so its current counts; the default reltol reads the mean 10 %
+* (tt) to 25 % (fast_hot) lower than this one
 .option reltol=1e-4 klu
 vens ens 0 0
 .control

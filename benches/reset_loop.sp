@@ -1,4 +1,4 @@
-reset_loop: krummenacher loop gain at 1 and 50 nA and in boost
+reset_loop: krummenacher loop gain at 0, 1 and 50 nA, acquiring and in boost
 .param ileak=1n boostv=0
 .include benches/host.inc
 .include analog/shaper.spice
@@ -19,73 +19,37 @@ ii 0 csa_out dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let idet = i(vdetm)*1e9
-echo idet_na = $&idet
-alter vi ac = 1
-alter ii ac = 0
-ac dec 50 1 100meg
-let vx1 = v(csa_out)
-let vy1 = v(kin)
-let iv1 = i(vi)
-set first = $curplot
-alter vi ac = 0
-alter ii ac = 1
-ac dec 50 1 100meg
-let vx2 = v(csa_out)
-let vy2 = v(kin)
-let iv2 = i(vi)
-let vx1 = {$first}.vx1
-let vy1 = {$first}.vy1
-let iv1 = {$first}.iv1
-wrdata tian_1n.txt vx1 vy1 iv1 vx2 vy2 iv2
-destroy all
-alterparam ileak = 50n
-reset
-op
-let idet = i(vdetm)*1e9
-echo idet_na = $&idet
-alter vi ac = 1
-alter ii ac = 0
-ac dec 50 1 100meg
-let vx1 = v(csa_out)
-let vy1 = v(kin)
-let iv1 = i(vi)
-set first = $curplot
-alter vi ac = 0
-alter ii ac = 1
-ac dec 50 1 100meg
-let vx2 = v(csa_out)
-let vy2 = v(kin)
-let iv2 = i(vi)
-let vx1 = {$first}.vx1
-let vy1 = {$first}.vy1
-let iv1 = {$first}.iv1
-wrdata tian_50n.txt vx1 vy1 iv1 vx2 vy2 iv2
-destroy all
-alterparam ileak = 1n
-alterparam boostv = 1
-reset
-op
-let idet = i(vdetm)*1e9
-echo idet_na = $&idet
-alter vi ac = 1
-alter ii ac = 0
-ac dec 50 1 100meg
-let vx1 = v(csa_out)
-let vy1 = v(kin)
-let iv1 = i(vi)
-set first = $curplot
-alter vi ac = 0
-alter ii ac = 1
-ac dec 50 1 100meg
-let vx2 = v(csa_out)
-let vy2 = v(kin)
-let iv2 = i(vi)
-let vx1 = {$first}.vx1
-let vy1 = {$first}.vy1
-let iv1 = {$first}.iv1
-wrdata tian_boost.txt vx1 vy1 iv1 vx2 vy2 iv2
-destroy all
+foreach boosted 0 1
+  foreach leak 0 1 50
+    alterparam ileak = {$leak}n
+    alterparam boostv = $boosted
+    reset
+    op
+    let idet = i(vdetm)*1e9
+    echo idet_na = $&idet
+    alter vi ac = 1
+    alter ii ac = 0
+    ac dec 50 1m 100meg
+    let vx1 = v(csa_out)
+    let vy1 = v(kin)
+    let iv1 = i(vi)
+    set first = $curplot
+    alter vi ac = 0
+    alter ii ac = 1
+    ac dec 50 1m 100meg
+    let vx2 = v(csa_out)
+    let vy2 = v(kin)
+    let iv2 = i(vi)
+    let vx1 = {$first}.vx1
+    let vy1 = {$first}.vy1
+    let iv1 = {$first}.iv1
+    if $boosted = 1
+      wrdata tian_boost_{$leak}n.txt vx1 vy1 iv1 vx2 vy2 iv2
+    else
+      wrdata tian_{$leak}n.txt vx1 vy1 iv1 vx2 vy2 iv2
+    end
+    destroy all
+  end
+end
 .endc
 .end

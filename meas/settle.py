@@ -1,46 +1,32 @@
 import argparse
+import dataclasses
 import sys
 
-import numpy as np
-
 from meas import MeasurementError, cli, wrdata
-from meas.waveform import edges, last_excursion, mean_between, pulses_of
+from meas.waveform import BASELINE_GUARD, BASELINE_SPAN, edges, find_pulses, last_excursion, measure_peaks
 
 BAND = 2e-3
-RECOVERY_TAIL = 20e-6
-WAKEUP_TAIL = 10e-6
+PROBE_TOLERANCE = 0.05
+LEAST_PROBE_PEAK = 10e-3
+STARTS = {"held": "wake_us", "empty": "wake_empty_us"}
 
 
-def recovery(directory):
-    record = wrdata.read(directory / "recovery.txt")
-    time = record.require_scale("time")
-    output = record.real("v(out)")
-    pulses = pulses_of(record, peaks=False)
-    if len(pulses) != 1:
-        raise MeasurementError(f"{record.path}: one pulse expected, found {len(pulses)}")
-    centroid = pulses[0].centroid
-
-    # last excursion from the final value
-    if time[-1] - time[0] <= RECOVERY_TAIL:
-        raise MeasurementError(f"{record.path}: the record is shorter than {RECOVERY_TAIL * 1e6:g} us")
-    final = mean_between(time, output, time[-1] - RECOVERY_TAIL, time[-1])
-    settled = last_excursion(time, output, final, BAND, centroid)
-    if settled is None:
-        raise MeasurementError(f"{record.path}: the output never leaves the {BAND * 1e3:g} mV band after the pulse")
-    if time[-1] - settled < RECOVERY_TAIL:
-        raise MeasurementError(
-            f"{record.path}: the output last leaves the band at {settled * 1e6:.6g} us, "
-            f"less than {RECOVERY_TAIL * 1e6:g} us before the record ends at {time[-1] * 1e6:.6g} us"
-        )
-    return [("settle_us", (settled - centroid) * 1e6)]
+@dataclasses.dataclass
+class Wakeup:
+    enable: float
+    settled: float
+    ready: float
+    probe_ratio: float
 
 
 def wakeup_times(record):
     time = record.require_scale("time")
-    output = record.real("v(out)")
+    waking = record.real("waking")
+    acquiring = record.real("acquiring")
     half_supply = record.real("v(vdd)") / 2
     en_rises, en_falls = edges(time, record.real("v(en)") - half_supply)
     ready_rises, ready_falls = edges(time, record.real("v(ready)") - half_supply)
+    current = record.real("i(vq)")
     name = record.path.name
 
     # last enable
@@ -50,69 +36,108 @@ def wakeup_times(record):
     if en_falls.size and en_falls[-1] > enable:
         raise MeasurementError(f"{name}: en falls at {en_falls[-1] * 1e6:.6g} us after its last rise")
 
-    # output settling
-    if time[-1] - enable <= WAKEUP_TAIL:
-        raise MeasurementError(f"{name}: less than {WAKEUP_TAIL * 1e6:g} us of record after en rises")
-    final = mean_between(time, output, time[-1] - WAKEUP_TAIL, time[-1])
-    settled = last_excursion(time, output, final, BAND, enable)
+    # one probe charge after enable, seen by both channels
+    try:
+        probes = find_pulses(time, current)
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: {error}") from None
+    if len(probes) != 1:
+        raise MeasurementError(f"{name}: one probe charge expected, found {len(probes)}")
+    if probes[0].start <= enable:
+        raise MeasurementError(f"{name}: the probe at {probes[0].centroid * 1e6:.6g} us comes before en rises")
+    peaks = {}
+    for channel, output in (("woken channel", waking), ("acquiring copy", acquiring)):
+        try:
+            (peaks[channel],) = measure_peaks(time, output, [dataclasses.replace(probes[0])])
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}: {channel}: {error}") from None
+    wake_probe, acquire_probe = peaks["woken channel"], peaks["acquiring copy"]
+
+    # the final value is the baseline just before the probe
+    final = wake_probe.baseline
+    final_start = probes[0].start - BASELINE_GUARD - BASELINE_SPAN
+    before = time <= probes[0].start - BASELINE_GUARD
+    settled = last_excursion(time[before], waking[before], final, BAND, enable)
     if settled is None:
         raise MeasurementError(
-            f"{name}: the output never leaves the {BAND * 1e3:g} mV band "
-            f"after en rises at {enable * 1e6:.6g} us"
+            f"{name}: the output never leaves the {BAND * 1e3:g} mV band after en rises at {enable * 1e6:.6g} us"
         )
-    if time[-1] - settled < WAKEUP_TAIL:
-        raise MeasurementError(
-            f"{name}: the output last leaves the band at {settled * 1e6:.6g} us, "
-            f"less than {WAKEUP_TAIL * 1e6:g} us before the record ends"
-        )
-
-    # ready must mean settled
     later_rises = ready_rises[ready_rises > enable]
     if not later_rises.size:
         raise MeasurementError(f"{name}: ready never rises after en rises at {enable * 1e6:.6g} us")
     ready = later_rises[0]
-    if ready < settled:
+    later_falls = ready_falls[ready_falls > ready]
+    if acquire_probe.peak < LEAST_PROBE_PEAK:
         raise MeasurementError(
-            f"{name}: ready rises at {ready * 1e6:.6g} us, before the output settles at {settled * 1e6:.6g} us "
+            f"{name}: the acquiring copy's probe peak is {acquire_probe.peak * 1e3:.4g} mV, "
+            f"under {LEAST_PROBE_PEAK * 1e3:g} mV, so it cannot serve as the reference"
+        )
+    ratio = wake_probe.peak / acquire_probe.peak
+
+    # every fault is named, since one often hides behind another
+    faults = []
+    if settled >= final_start:
+        faults.append(
+            f"the output is still outside the {BAND * 1e3:g} mV band at {settled * 1e6:.6g} us, "
+            f"within {BASELINE_SPAN * 1e6:g} us of the probe"
+        )
+    if ready < settled:
+        faults.append(
+            f"ready rises at {ready * 1e6:.6g} us, before the output settles at {settled * 1e6:.6g} us "
             f"(en rose at {enable * 1e6:.6g} us)"
         )
-    later_falls = ready_falls[ready_falls > ready]
+    elif ready >= final_start:
+        faults.append(f"ready rises at {ready * 1e6:.6g} us, too late to be judged before the probe")
     if later_falls.size:
-        raise MeasurementError(
-            f"{name}: ready rises at {ready * 1e6:.6g} us and "
-            f"falls again at {later_falls[0] * 1e6:.6g} us"
+        faults.append(f"ready rises at {ready * 1e6:.6g} us and falls again at {later_falls[0] * 1e6:.6g} us")
+
+    # a railed csa also gives a flat baseline, so the woken channel must convert as the acquiring one does
+    if abs(ratio - 1) > PROBE_TOLERANCE:
+        faults.append(
+            f"the probe peaks at {wake_probe.peak * 1e3:.4g} mV in the woken channel and "
+            f"{acquire_probe.peak * 1e3:.4g} mV in the acquiring one ({(ratio - 1) * 100:+.3g} %)"
         )
-    return enable, settled, ready
+    if faults:
+        raise MeasurementError(f"{name}: " + "; ".join(faults))
+    return Wakeup(enable, settled, ready, ratio)
 
 
-def wakeup(directory):
-    worst = []
-    per_file = []
-    paths = cli.matching_files(directory, "wake_*.txt")
-    for path, stem in zip(paths, cli.stems(paths)):
-        enable, settled, ready = wakeup_times(wrdata.read(path))
-        wake = max(settled, ready) - enable
-        per_file += [
-            (f"wake_{stem}_us", wake * 1e6),
-            (f"settle_{stem}_us", (settled - enable) * 1e6),
-            (f"ready_{stem}_us", (ready - enable) * 1e6),
+def wakeup(directory, errors):
+    found = []
+    for start, figure in STARTS.items():
+        try:
+            times = wakeup_times(wrdata.read(directory / f"wake_{start}.txt"))
+        except MeasurementError as error:
+            errors.append(str(error))
+            continue
+        found += [
+            (figure, (times.ready - times.enable) * 1e6),
+            (f"settle_{start}_us", (times.settled - times.enable) * 1e6),
+            (f"probe_{start}_ratio", times.probe_ratio),
         ]
-        worst.append(wake)
-    return [("wake_us", max(worst) * 1e6)] + per_file
+    if not found:
+        raise MeasurementError("; ".join(errors))
+    return found
 
 
-MODES = {"recovery": recovery, "wakeup": wakeup}
+def figures(directory, errors=None):
+    return wakeup(directory, [] if errors is None else errors)
 
 
-def figures(mode, directory):
-    return MODES[mode](directory)
+def measure(program, directory):
+    # each start gives its own figures, so a start that fails leaves the other one judged
+    errors = []
+    found = figures(directory, errors)
+    for error in errors:
+        print(f"{program}: error: {error}", file=sys.stderr)
+    return found
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="meas.settle", description="settling after a large pulse or after enable")
-    parser.add_argument("mode", choices=sorted(MODES))
-    arguments = parser.parse_args(argv)
-    return cli.run(parser.prog, lambda: figures(arguments.mode, cli.run_directory()))
+    parser = argparse.ArgumentParser(prog="meas.settle", description="wake-up from enable to a settled, converting channel")
+    parser.add_argument("mode", choices=["wakeup"])
+    parser.parse_args(argv)
+    return cli.run(parser.prog, lambda: measure(parser.prog, cli.run_directory()))
 
 
 if __name__ == "__main__":

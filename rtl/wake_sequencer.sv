@@ -2,6 +2,7 @@
 
 module wake_sequencer #(
     parameter int RESET_CYCLES = 40,
+    parameter int CLEAR_CYCLES = 10,
     parameter int BOOST_CYCLES = 80,
     parameter int READY_CYCLES = 60
 ) (
@@ -9,6 +10,7 @@ module wake_sequencer #(
     input  logic en,
     output logic bias_on,
     output logic csa_rst,
+    output logic csa_clear,
     output logic boost,
     output logic ready
 );
@@ -18,13 +20,16 @@ module wake_sequencer #(
         : (BOOST_CYCLES > READY_CYCLES ? BOOST_CYCLES : READY_CYCLES);
     localparam int COUNT_BITS = LONGEST > 1 ? $clog2(LONGEST) : 1;
 
-    if (RESET_CYCLES < 1 || BOOST_CYCLES < 1 || READY_CYCLES < 1)
+    if (RESET_CYCLES < 1 || BOOST_CYCLES < 1 || READY_CYCLES < 1 || CLEAR_CYCLES < 1)
         $error("every cycle count must be at least 1");
+    if (CLEAR_CYCLES > RESET_CYCLES)
+        $error("the clear must end within the reset");
 
     logic gated_clk;
     logic en_meta;
     logic en_sync;
     logic released;
+    logic cleared;
     logic [COUNT_BITS-1:0] count;
 
     // clock gate
@@ -50,11 +55,14 @@ module wake_sequencer #(
     always_ff @(posedge gated_clk or negedge en)
         if (!en) begin
             count    <= '0;
+            cleared  <= 1'b0;
             released <= 1'b0;
             boost    <= 1'b0;
             ready    <= 1'b0;
         end else if (en_sync && !ready) begin
             if (!released) begin
+                if (count == COUNT_BITS'(CLEAR_CYCLES - 1))
+                    cleared <= 1'b1;
                 if (count == COUNT_BITS'(RESET_CYCLES - 1)) begin
                     count    <= '0;
                     released <= 1'b1;
@@ -79,5 +87,6 @@ module wake_sequencer #(
 
     assign bias_on = en_sync;
     assign csa_rst = ~released;
+    assign csa_clear = ~cleared;
 
 endmodule

@@ -1,7 +1,7 @@
 SEQUENCER_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SEQUENCER_MODELS = $(SEQUENCER_CELLS)/primitives.v $(SEQUENCER_CELLS)/sky130_fd_sc_hd.v
 
-.PHONY: sequencer-netlist sequencer-update sequencer-bench sequencer-test
+.PHONY: sequencer-netlist sequencer-update sequencer-cosim sequencer-bench sequencer-test
 
 # abc hangs under a long TMPDIR
 sequencer-netlist:
@@ -12,6 +12,13 @@ sequencer-netlist:
 # the committed netlist is the one signoff simulates; signoff checks it against a fresh build
 sequencer-update: sequencer-netlist
 	cp build/seq/wake_sequencer.spice analog/wake_sequencer.spice
+
+# the wakeup and power benches run the rtl in icarus through ngspice's d_cosim
+sequencer-cosim: build/seq/wake_sequencer_cosim.vvp
+
+build/seq/wake_sequencer_cosim.vvp: rtl/wake_sequencer.sv benches/wake_sequencer_cosim.sv
+	mkdir -p build/seq
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s wake_sequencer_cosim -o $@ $(SEQUENCER_MODELS) $^
 
 build/seq/wake_sequencer_tb.vvp: rtl/wake_sequencer.sv tests/sequencer/wake_sequencer_tb.sv
 	mkdir -p build/seq

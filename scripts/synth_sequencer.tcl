@@ -90,7 +90,7 @@ foreach {- type name body} [regexp -all -inline {(sky130_fd_sc_hd__\w+)\s+(\S+)\
 set handle [open $spice_out w]
 puts $handle "* generated from rtl/wake_sequencer.sv by make sequencer-update (scripts/synth_sequencer.tcl); do not edit"
 puts $handle "* $cell_count sky130_fd_sc_hd cells, mapped at tt_025C_1v80"
-puts $handle ".subckt wake_sequencer clk en bias_on csa_rst boost ready vdd vss"
+puts $handle ".subckt wake_sequencer clk en bias_on csa_rst csa_clear boost ready vdd vss"
 foreach line $instances {
     puts $handle $line
 }

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,54 +10,9 @@ import pytest
 from meas import MeasurementError, settle, wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def recovery_record(directory, excursion=1.0, tau=20e-6, stop=400e-6, pulses=(10e-6,), shift=5e-3):
-    # the output jumps at the pulse and relaxes with one time constant to a baseline moved by shift
-    time = np.concatenate([np.arange(0, stop, 0.1e-6)] + [start + np.arange(0, 40e-9, 1e-9) for start in pulses])
-    time = np.unique(np.round(time, 11))
-    current = np.zeros_like(time)
-    output = np.full_like(time, 0.9)
-    for start in pulses:
-        current += 80e-6 * np.interp(time, start + np.array([0, 5, 25, 30]) * 1e-9, [0, 1, 1, 0])
-        after = time > start + 15e-9
-        output[after] = 0.9 + shift + excursion * np.exp(-(time[after] - start - 15e-9) / tau)
-    wrdata.write(directory / "recovery.txt", "time", time, {"v(out)": output, "i(vq)": current})
-
-
-@pytest.mark.parametrize("excursion", [1.0, -0.4])
-def test_exponential_recovery(tmp_path, excursion):
-    recovery_record(tmp_path, excursion=excursion)
-    expected = 20 * np.log(abs(excursion) / 2e-3)
-    assert settle.figures("recovery", tmp_path) == [("settle_us", pytest.approx(expected, rel=1e-3))]
-
-
-def test_recovery_needs_a_settled_tail(tmp_path):
-    recovery_record(tmp_path, stop=100e-6)
-    with pytest.raises(MeasurementError, match="less than 20 us before the record ends"):
-        settle.figures("recovery", tmp_path)
-
-
-@pytest.mark.parametrize(
-    "options, message",
-    [
-        ({"pulses": ()}, "no positive pulse"),
-        ({"pulses": (10e-6, 100e-6)}, "one pulse expected"),
-        ({"excursion": 1.5e-3, "shift": 0}, "never leaves"),
-    ],
-)
-def test_recovery_without_its_event_fails(tmp_path, options, message):
-    recovery_record(tmp_path, **options)
-    with pytest.raises(MeasurementError, match=message):
-        settle.figures("recovery", tmp_path)
-
-
-def test_recovery_missing_or_garbled_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="no such file"):
-        settle.figures("recovery", tmp_path)
-    (tmp_path / "recovery.txt").write_text(" time v(out) i(vq)\n 0 0.9 0\n 1e-9 0.9\n")
-    with pytest.raises(MeasurementError, match="fields"):
-        settle.figures("recovery", tmp_path)
+FINAL = 0.27
+PROBE_PEAK = 45e-3
+PEAKING = 1e-6
 
 
 def logic(time, rises, falls=(), high=1.8):
@@ -67,43 +23,81 @@ def logic(time, rises, falls=(), high=1.8):
     return level
 
 
+def shaped(time, start, peak):
+    # cr-rc response, peak at start + PEAKING
+    after = np.clip(time - start, 0, None) / PEAKING
+    return peak * after * np.exp(1 - after)
+
+
 def wake_record(
-    path, ready_at, enable=(5e-6,), enable_falls=(), ready_falls=(), tau=1e-6, supply=1.8, enable_high=None, stop=60e-6
+    path,
+    ready_at=15e-6,
+    enable=(5e-6,),
+    enable_falls=(),
+    ready_falls=(),
+    tau=1e-6,
+    excursion=0.6,
+    drift=0.0,
+    probes=(30e-6,),
+    wake_gain=1.0,
+    acquire_gain=1.0,
+    supply=1.8,
+    enable_high=None,
+    stop=35e-6,
 ):
     # en and ready switch in 10 ns, so each edge crosses half supply 5 ns after it starts
-    time = np.arange(0, stop, 10e-9)
-    output = np.full_like(time, supply)
+    time = np.unique(np.concatenate([np.arange(0, stop, 10e-9)] + [start + np.arange(0, 40e-9, 1e-9) for start in probes]))
+    time = np.unique(np.round(time, 12))
+    waking = np.zeros_like(time)
     after = time > enable[-1]
-    output[after] = 0.6 + (supply - 0.6) * np.exp(-(time[after] - enable[-1]) / tau)
-    en = logic(time, enable, enable_falls, supply if enable_high is None else enable_high)
-    ready = logic(time, [ready_at] if ready_at else [], ready_falls, supply)
-    vectors = {"v(out)": output, "v(en)": en, "v(ready)": ready, "v(vdd)": np.full_like(time, supply)}
+    waking[after] = FINAL + excursion * np.exp(-(time[after] - enable[-1]) / tau) + drift * (time[after] - 25e-6)
+    acquiring = np.full_like(time, FINAL + 0.01)
+    current = np.zeros_like(time)
+    for start in probes:
+        current += 10e-15 / 15e-9 * np.interp(time, start + np.array([0, 5, 15, 20]) * 1e-9, [0, 1, 1, 0])
+        waking += shaped(time, start + 10e-9, wake_gain * PROBE_PEAK)
+        acquiring += shaped(time, start + 10e-9, acquire_gain * PROBE_PEAK)
+    vectors = {
+        "waking": waking,
+        "acquiring": acquiring,
+        "v(en)": logic(time, enable, enable_falls, supply if enable_high is None else enable_high),
+        "v(ready)": logic(time, [ready_at] if ready_at else [], ready_falls, supply),
+        "v(vdd)": np.full_like(time, supply),
+        "i(vq)": current,
+    }
     wrdata.write(path, "time", time, vectors)
 
 
+def settling(tau=1e-6, excursion=0.6):
+    return (5e-6 + tau * np.log(excursion / 2e-3) - 5.005e-6) * 1e6
+
+
 def test_wakeup_figures(tmp_path):
-    wake_record(tmp_path / "wake_tt.txt", 15e-6)
-    settled = 1e-6 * np.log(1.2 / 2e-3) + 5e-6 - 5.005e-6
-    assert settle.figures("wakeup", tmp_path) == [
+    wake_record(tmp_path / "wake_held.txt")
+    wake_record(tmp_path / "wake_empty.txt", ready_at=17e-6, tau=1.5e-6, wake_gain=0.97)
+    assert settle.figures(tmp_path) == [
         ("wake_us", pytest.approx(10.0, abs=1e-3)),
-        ("wake_wake_tt_us", pytest.approx(10.0, abs=1e-3)),
-        ("settle_wake_tt_us", pytest.approx(settled * 1e6, abs=2e-3)),
-        ("ready_wake_tt_us", pytest.approx(10.0, abs=1e-3)),
+        ("settle_held_us", pytest.approx(settling(), abs=2e-3)),
+        ("probe_held_ratio", pytest.approx(1.0, abs=2e-3)),
+        ("wake_empty_us", pytest.approx(12.0, abs=1e-3)),
+        ("settle_empty_us", pytest.approx(settling(tau=1.5e-6), abs=3e-3)),
+        ("probe_empty_ratio", pytest.approx(0.97, abs=2e-3)),
     ]
 
 
 def test_wakeup_uses_the_last_enable(tmp_path):
-    wake_record(tmp_path / "wake_tt.txt", 15e-6, enable=(1e-6, 5e-6), enable_falls=(2e-6,), ready_falls=(3e-6,))
-    assert settle.figures("wakeup", tmp_path)[0][1] == pytest.approx(10.0, abs=1e-3)
+    wake_record(tmp_path / "wake_held.txt", enable=(1e-6, 5e-6), enable_falls=(2e-6,), ready_falls=(3e-6,))
+    assert settle.figures(tmp_path)[0] == ("wake_us", pytest.approx(10.0, abs=1e-3))
 
 
-@pytest.mark.parametrize("slow_first", [True, False])
-def test_wakeup_worst_in_either_order(tmp_path, slow_first):
-    wake_record(tmp_path / "wake_a.txt", 20e-6 if slow_first else 12e-6)
-    wake_record(tmp_path / "wake_b.txt", 12e-6 if slow_first else 20e-6)
-    found = dict(settle.figures("wakeup", tmp_path))
-    assert found["wake_us"] == pytest.approx(15.0, abs=1e-3)
-    assert found["wake_wake_a_us"] == pytest.approx(15.0 if slow_first else 7.0, abs=1e-3)
+@pytest.mark.parametrize("gain, passes", [(0.94, False), (0.97, True), (1.03, True), (1.06, False)])
+def test_probe_within_five_percent_either_way(tmp_path, gain, passes):
+    wake_record(tmp_path / "wake_held.txt", wake_gain=gain)
+    if passes:
+        assert dict(settle.figures(tmp_path))["probe_held_ratio"] == pytest.approx(gain, abs=2e-3)
+    else:
+        with pytest.raises(MeasurementError, match=re.escape(f"({(gain - 1) * 100:+.3g} %)")):
+            settle.figures(tmp_path)
 
 
 @pytest.mark.parametrize(
@@ -111,33 +105,65 @@ def test_wakeup_worst_in_either_order(tmp_path, slow_first):
     [
         ({"ready_at": 9e-6}, "before the output settles"),
         ({"ready_at": None}, "ready never rises"),
-        ({"ready_at": 15e-6, "ready_falls": (30e-6,)}, "falls again at 30"),
-        ({"ready_at": 15e-6, "enable_falls": (40e-6,)}, "en falls"),
-        ({"ready_at": 15e-6, "supply": 1.98, "enable_high": 0.95}, "en never rises"),
-        ({"ready_at": 15e-6, "tau": 5e-6, "stop": 30e-6}, "less than 10 us before the record ends"),
+        ({"ready_falls": (31e-6,)}, "falls again at 31"),
+        ({"ready_at": 29.8e-6}, "too late to be judged"),
+        ({"enable_falls": (32e-6,)}, "en falls"),
+        ({"supply": 1.98, "enable_high": 0.95}, "en never rises"),
+        ({"drift": 0.5e3}, "before the output settles"),
+        ({"drift": 10e3}, "still outside the 2 mV band"),
+        ({"wake_gain": 0.0}, "woken channel: the output has no peak"),
+        ({"acquire_gain": 0.0}, "acquiring copy: the output has no peak"),
+        ({"wake_gain": 0.5}, "-50 %"),
+        ({"acquire_gain": 0.2}, "cannot serve as the reference"),
+        ({"probes": ()}, "no positive pulse"),
+        ({"probes": (26e-6, 30e-6)}, "one probe charge expected, found 2"),
+        ({"probes": (3e-6,)}, "comes before en rises"),
+        ({"stop": 32e-6}, "less than 4 us of record"),
+        ({"excursion": 1e-3}, "never leaves the 2 mV band"),
     ],
 )
 def test_wakeup_faults_fail(tmp_path, options, message):
-    wake_record(tmp_path / "wake_tt.txt", **options)
+    wake_record(tmp_path / "wake_held.txt", **options)
     with pytest.raises(MeasurementError, match=message):
-        settle.figures("wakeup", tmp_path)
+        settle.figures(tmp_path)
+
+
+def test_every_fault_is_named(tmp_path):
+    wake_record(tmp_path / "wake_held.txt", ready_at=9e-6, wake_gain=0.7)
+    with pytest.raises(MeasurementError, match="before the output settles.*-30 %"):
+        settle.figures(tmp_path)
 
 
 def test_enable_judged_against_its_own_supply(tmp_path):
-    wake_record(tmp_path / "wake_tt.txt", 15e-6, supply=1.62, enable_high=0.95)
+    wake_record(tmp_path / "wake_held.txt", supply=1.62, enable_high=0.95)
     enable = 5e-6 + 10e-9 * 0.81 / 0.95
-    assert settle.figures("wakeup", tmp_path)[0][1] == pytest.approx((15.005e-6 - enable) * 1e6, abs=1e-4)
+    assert settle.figures(tmp_path)[0][1] == pytest.approx((15.005e-6 - enable) * 1e6, abs=1e-4)
+
+
+@pytest.mark.parametrize("failing", ["held", "empty"])
+def test_a_failed_start_leaves_the_other_judged(tmp_path, failing):
+    for start in ("held", "empty"):
+        wake_record(tmp_path / f"wake_{start}.txt", ready_at=9e-6 if start == failing else 15e-6)
+    errors = []
+    found = dict(settle.figures(tmp_path, errors))
+    kept = {"held": "wake_us", "empty": "wake_empty_us"}
+    assert kept[failing] not in found
+    assert found[kept["empty" if failing == "held" else "held"]] == pytest.approx(10.0, abs=1e-3)
+    assert len(errors) == 1 and f"wake_{failing}.txt" in errors[0]
 
 
 def test_wakeup_missing_or_garbled_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="no file matches"):
-        settle.figures("wakeup", tmp_path)
-    wake_record(tmp_path / "wake_tt.txt", 15e-6)
-    record = wrdata.read(tmp_path / "wake_tt.txt")
-    del record.vectors["v(ready)"]
-    wrdata.write(tmp_path / "wake_tt.txt", "time", record.scale, record.vectors)
-    with pytest.raises(MeasurementError, match="no column v.ready"):
-        settle.figures("wakeup", tmp_path)
+    with pytest.raises(MeasurementError, match="no such file"):
+        settle.figures(tmp_path)
+    wake_record(tmp_path / "wake_held.txt")
+    record = wrdata.read(tmp_path / "wake_held.txt")
+    del record.vectors["acquiring"]
+    wrdata.write(tmp_path / "wake_held.txt", "time", record.scale, record.vectors)
+    with pytest.raises(MeasurementError, match="no column acquiring"):
+        settle.figures(tmp_path)
+    (tmp_path / "wake_held.txt").write_text(" time waking\n 0 0.9\n 1e-9\n")
+    with pytest.raises(MeasurementError, match="fields"):
+        settle.figures(tmp_path)
 
 
 def run(mode, directory):
@@ -147,9 +173,16 @@ def run(mode, directory):
 
 
 def test_command_line(tmp_path):
-    recovery_record(tmp_path)
-    result = run("recovery", tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.startswith("settle_us = 124.")
     result = run("wakeup", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+    wake_record(tmp_path / "wake_held.txt")
+    wake_record(tmp_path / "wake_empty.txt", wake_gain=0.5)
+    result = run("wakeup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("wake_us = 10")
+    assert "wake_empty_us" not in result.stdout
+    assert "wake_empty.txt" in result.stderr and "-50 %" in result.stderr
+
+    result = run("recovery", tmp_path)
     assert result.returncode != 0 and result.stdout == ""

@@ -48,11 +48,11 @@ def run_bench(sources, work, defines=(), parameters=None):
 
 @pytest.mark.parametrize(
     "counts",
-    [(40, 80, 60), (1, 1, 1), (3, 5, 2), (2, 1, 4), (70, 3, 129)],
-    ids=["default", "shortest", "short", "unequal", "wide"],
+    [(40, 10, 80, 60), (1, 1, 1, 1), (3, 2, 5, 2), (2, 1, 1, 4), (6, 6, 2, 3), (70, 33, 3, 129)],
+    ids=["default", "shortest", "short", "unequal", "clear_whole_reset", "wide"],
 )
 def test_rtl_bench(tmp_path, counts):
-    names = ("RESET_CYCLES", "BOOST_CYCLES", "READY_CYCLES")
+    names = ("RESET_CYCLES", "CLEAR_CYCLES", "BOOST_CYCLES", "READY_CYCLES")
     run_bench([RTL, BENCH], tmp_path, parameters=dict(zip(names, counts)))
 
 
@@ -79,7 +79,7 @@ def test_mapped_clocking(mapped):
     _, spice, _ = mapped
     lines = spice.read_text().splitlines()
     assert lines[0].startswith("* generated")
-    assert lines[2] == ".subckt wake_sequencer clk en bias_on csa_rst boost ready vdd vss"
+    assert lines[2] == ".subckt wake_sequencer clk en bias_on csa_rst csa_clear boost ready vdd vss"
     assert lines[-1] == ".ends"
 
     instances = [line.split() for line in lines[3:-1]]
@@ -88,7 +88,7 @@ def test_mapped_clocking(mapped):
     assert len(gates) == 1
     assert gates[0][1] == "clk" and gates[0][-2] == "gated_clk"
     flops = [fields for fields in flops if fields not in gates]
-    assert len(flops) >= 12
+    assert len(flops) >= 13
     for fields in flops:
         assert fields[1] == "gated_clk", " ".join(fields)
     assert all("clk" not in fields[2:-1] for fields in instances if fields not in gates)

@@ -3,6 +3,7 @@
 module wake_sequencer_tb;
 
     parameter int RESET_CYCLES = 40;
+    parameter int CLEAR_CYCLES = 10;
     parameter int BOOST_CYCLES = 80;
     parameter int READY_CYCLES = 60;
 
@@ -15,15 +16,16 @@ module wake_sequencer_tb;
     logic reset_seen = 1'b0;
     wire bias_on;
     wire csa_rst;
+    wire csa_clear;
     wire boost;
     wire ready;
-    wire [3:0] outputs = {bias_on, csa_rst, boost, ready};
+    wire [4:0] outputs = {bias_on, csa_rst, csa_clear, boost, ready};
 
     int failures = 0;
     int reset_unknowns = 0;
     int gated_edges = 0;
-    int bias_rises, rst_falls, boost_rises, boost_falls, ready_rises, output_changes;
-    realtime en_rise, bias_rise, rst_fall, boost_rise, boost_fall, ready_rise;
+    int bias_rises, rst_falls, clear_falls, boost_rises, boost_falls, ready_rises, output_changes;
+    realtime en_rise, bias_rise, rst_fall, clear_fall, boost_rise, boost_fall, ready_rise;
 
     // the mapped netlist keeps only the default counts
 `ifdef MAPPED_NETLIST
@@ -31,16 +33,18 @@ module wake_sequencer_tb;
 `else
     wake_sequencer #(
         .RESET_CYCLES(RESET_CYCLES),
+        .CLEAR_CYCLES(CLEAR_CYCLES),
         .BOOST_CYCLES(BOOST_CYCLES),
         .READY_CYCLES(READY_CYCLES)
     ) dut (
 `endif
-        .clk    (clk),
-        .en     (en),
-        .bias_on(bias_on),
-        .csa_rst(csa_rst),
-        .boost  (boost),
-        .ready  (ready)
+        .clk      (clk),
+        .en       (en),
+        .bias_on  (bias_on),
+        .csa_rst  (csa_rst),
+        .csa_clear(csa_clear),
+        .boost    (boost),
+        .ready    (ready)
     );
 
     // clock
@@ -62,6 +66,11 @@ module wake_sequencer_tb;
     always @(negedge csa_rst) begin
         rst_falls++;
         rst_fall = $realtime;
+    end
+
+    always @(negedge csa_clear) begin
+        clear_falls++;
+        clear_fall = $realtime;
     end
 
     always @(posedge boost) begin
@@ -103,7 +112,7 @@ module wake_sequencer_tb;
         end
     endtask
 
-    task automatic check_outputs(input string what, input logic [3:0] expected);
+    task automatic check_outputs(input string what, input logic [4:0] expected);
         if ((^outputs) === 1'bx)
             reset_unknowns++;
         check($sformatf("%s: outputs %b, expected %b", what, outputs, expected), outputs === expected);
@@ -121,6 +130,7 @@ module wake_sequencer_tb;
     task automatic clear_edges();
         bias_rises = 0;
         rst_falls = 0;
+        clear_falls = 0;
         boost_rises = 0;
         boost_falls = 0;
         ready_rises = 0;
@@ -143,10 +153,10 @@ module wake_sequencer_tb;
         #(offset);
         en = 1'b0;
         #(TOLERANCE);
-        check_outputs({what, ", just after en fell"}, 4'b0100);
+        check_outputs({what, ", just after en fell"}, 5'b01100);
     endtask
 
-    task automatic check_quiet(input string what, input int cycles, input logic [3:0] expected);
+    task automatic check_quiet(input string what, input int cycles, input logic [4:0] expected);
         int edges_before;
         int changes_before;
         edges_before = gated_edges;
@@ -169,24 +179,26 @@ module wake_sequencer_tb;
         check({what, ": ready never rose"}, ready === 1'b1);
         check({what, ": bias_on did not rise once"}, bias_rises == 1);
         check({what, ": csa_rst did not fall once"}, rst_falls == 1);
+        check({what, ": csa_clear did not fall once"}, clear_falls == 1);
         check({what, ": boost did not pulse once"}, boost_rises == 1 && boost_falls == 1);
         check({what, ": ready did not rise once"}, ready_rises == 1);
         check({what, ": en to bias_on outside one to two periods"},
               bias_rise - en_rise > PERIOD && bias_rise - en_rise <= 2 * PERIOD + TOLERANCE);
+        check_time({what, ": bias_on to csa_clear fall"}, clear_fall - bias_rise, CLEAR_CYCLES * PERIOD);
         check_time({what, ": bias_on to csa_rst fall"}, rst_fall - bias_rise, RESET_CYCLES * PERIOD);
         check_time({what, ": csa_rst fall to boost rise"}, boost_rise - rst_fall, 0.0);
         check_time({what, ": boost width"}, boost_fall - boost_rise, BOOST_CYCLES * PERIOD);
         check_time({what, ": boost fall to ready"}, ready_rise - boost_fall, READY_CYCLES * PERIOD);
-        check_outputs({what, ", ready"}, 4'b1001);
+        check_outputs({what, ", ready"}, 5'b10001);
     endtask
 
-    task automatic check_phase_drop(input string what, input int cycles, input logic [3:0] expected);
+    task automatic check_phase_drop(input string what, input int cycles, input logic [4:0] expected);
         raise_en(10.0);
         wait_cycles(cycles);
         #(TOLERANCE);
         check_outputs({what, ", before en fell"}, expected);
         drop_en(what, 32.0);
-        check_quiet({what, ", after en fell"}, 10, 4'b0100);
+        check_quiet({what, ", after en fell"}, 10, 5'b01100);
         run_sequence({what, ", next wake-up"}, 60.0);
         en = 1'b0;
         wait_cycles(2);
@@ -200,34 +212,36 @@ module wake_sequencer_tb;
         en = 1'b0;
         #(TOLERANCE);
         reset_seen = 1'b1;
-        check_outputs("en low, clock stopped high", 4'b0100);
+        check_outputs("en low, clock stopped high", 5'b01100);
 
         // clock stopped low
         #(PERIOD);
         clk = 1'b0;
         #(PERIOD);
-        check_outputs("en low, clock stopped low", 4'b0100);
+        check_outputs("en low, clock stopped low", 5'b01100);
 
         // power-down with the clock running
         start_clock();
         wait_cycles(2);
-        check_quiet("power-down", 30, 4'b0100);
+        check_quiet("power-down", 30, 5'b01100);
 
         // wake-up, en rising while clk is high and while it is low
         run_sequence("wake-up, clk high", 10.0);
-        check_quiet("ready", 30, 4'b1001);
+        check_quiet("ready", 30, 5'b10001);
         drop_en("en dropped once ready, at a clock edge", 0.0);
-        check_quiet("power-down after ready", 10, 4'b0100);
+        check_quiet("power-down after ready", 10, 5'b01100);
         run_sequence("wake-up, clk low", 60.0);
         drop_en("en dropped once ready, clk high", 23.0);
 
         // en dropped in each phase
         wait_cycles(3);
-        check_phase_drop("en dropped before bias_on", 1, 4'b0100);
-        check_phase_drop("en dropped in reset", (RESET_CYCLES + 1) / 2 + 1, 4'b1100);
-        check_phase_drop("en dropped in boost", RESET_CYCLES + BOOST_CYCLES / 2 + 2, 4'b1010);
+        check_phase_drop("en dropped before bias_on", 1, 5'b01100);
+        check_phase_drop("en dropped while clearing", CLEAR_CYCLES / 2 + 2, 5'b11100);
+        check_phase_drop("en dropped in reset after the clear",
+                         (CLEAR_CYCLES + RESET_CYCLES) / 2 + 2, CLEAR_CYCLES < RESET_CYCLES ? 5'b11000 : 5'b10010);
+        check_phase_drop("en dropped in boost", RESET_CYCLES + BOOST_CYCLES / 2 + 2, 5'b10010);
         check_phase_drop("en dropped while settling",
-                         RESET_CYCLES + BOOST_CYCLES + (READY_CYCLES + 1) / 2 + 1, 4'b1000);
+                         RESET_CYCLES + BOOST_CYCLES + (READY_CYCLES + 1) / 2 + 1, 5'b10000);
 
         // en dropped with the clock stopped
         raise_en(10.0);
@@ -235,9 +249,9 @@ module wake_sequencer_tb;
         stop_clock(1'b1);
         drop_en("en dropped with the clock stopped", 20.0);
         #(10 * PERIOD);
-        check_outputs("en low, clock stopped after wake-up", 4'b0100);
+        check_outputs("en low, clock stopped after wake-up", 5'b01100);
         start_clock();
-        check_quiet("power-down, clock restarted", 10, 4'b0100);
+        check_quiet("power-down, clock restarted", 10, 5'b01100);
 
         $display("reset_unknowns = %0d", reset_unknowns);
         $display("failures = %0d", failures);
