@@ -1,5 +1,5 @@
 * bias distribution with power-down gates
-.subckt bias ibias bias_on rst vbn vbp pd pdb vdd vss
+.subckt bias ibias bias_on vbn vbp pd pdb vdd vss
 
 * power-down levels
 xmi1p pd bias_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter

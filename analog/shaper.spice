@@ -13,21 +13,21 @@ xrdn1 o1 vss vss sky130_fd_pr__res_high_po w=0.69 l=37.39 $ 18k, the dc sink of 
 cw1 o1 vss 5f $ wire load
 
 * stage 2, pole-zero cancellation and first integration
-xr2s o1 m2 vss sky130_fd_pr__res_high_po w=0.69 l=30.4 $ 15k, the shaping pole with xc2a
+xr2s o1 m2 vss sky130_fd_pr__res_high_po w=0.69 l=21.58 $ 10.8k the shaping pole with xc2a
 xc2a m2 x2 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF; the noise of xrf2 and xr2s falls as it grows
 xr2a o1 x2 vss sky130_fd_pr__res_high_po w=0.69 l=597.21 $ 285k, places the zero on the 6 us pole of stage 1
 xc2 x2 o2 sky130_fd_pr__cap_mim_m3_1 w=63.63 l=63.63 $ 8.1 pF, band gain 2.6
-xrf2 x2 o2 vss sky130_fd_pr__res_high_po w=0.69 l=76.69 $ 37k, the shaping pole with xc2
-xrs2 x2 vss vss sky130_fd_pr__res_high_po w=0.69 l=188.09 $ 90k, lifts o2 to 0.8 vdd so it can fall by 1.05 V
+xrf2 x2 o2 vss sky130_fd_pr__res_high_po w=0.69 l=54.91 $ 26.7k the shaping pole with xc2
+xrs2 x2 vss vss sky130_fd_pr__res_high_po w=0.69 l=135.12 $ 64.9k lifts o2 to 0.8 vdd so it can fall by 1.05 V
 xrg2 x2 g2 vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ 100 ohm, the stability bench opens the loop across it
 xota2 vb g2 o2 vbp vdd vss shaper_ota pair=16 fold=8 drive=50 copy=4 cc=5 rz=4 $ copy 4 sinks up to 96 uA while o2 falls; less bends the 2 pC peak at slow_cold
 cw2 o2 vss 5f $ wire load
 
 * stage 3, second integration and output
-xr3 o2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=34.44 $ 17k, dc gain 1.18
+xr3 o2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=20.22 $ 10.2k, dc gain 1.42
 xc3 x3 out sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6 $ 15 pF, sets the kt/c of the output stage
-xrf3 x3 out vss sky130_fd_pr__res_high_po w=0.69 l=40.89 $ 20k, the shaping pole with xc3
-xri3 lift x3 vss sky130_fd_pr__res_high_po w=0.69 l=397.08 $ 190k, brings the out baseline to 0.15 vdd
+xrf3 x3 out vss sky130_fd_pr__res_high_po w=0.69 l=29.13 $ 14.4k the shaping pole with xc3
+xri3 x3 vss vss sky130_fd_pr__res_high_po w=0.69 l=1054.9 $ 503k to vss holds the out baseline near 0.15 vdd
 xrg3 x3 g3 vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ 100 ohm, the stability bench opens the loop across it
 xota3 vb g3 out vbp vdd vss shaper_ota pair=16 fold=20 drive=25 copy=0.07 cc=9 rz=2 $ fold 20 for 4 V/us on the rising edge
 xrdn3 out vss vss sky130_fd_pr__res_high_po w=0.69 l=9.55 $ 5.1k takes the 38 uA that xrf3 brings in; quieter than a current sink

@@ -1,70 +1,71 @@
-csa_loop: csa loop gain at rest and in compression
-.param ileak=1n rfb=1g idc=0
+csa_loop: csa loop gain from rest to 2 pC and in reset
+.param ileak=0 vcap=0 rstv=0
 .include benches/host.inc
 .include analog/shaper.spice
 vlbias lbias 0 {vdd}
 rlbias lbias bias_on 1k
-xbias ibias bias_on 0 vbn vbp pd pdb vdd 0 bias
+vlrst lrst 0 {rstv*vdd}
+rlrst lrst csa_rst 1k
+xbias ibias bias_on csa_rst vbn vbp pd pdb vdd 0 bias
 xref vref vbn vdd 0 kink_reference
-xkrum in csa_out vref 0 vbn vbp pd pdb vdd 0 krummenacher
 xshp csa_out out vbn vbp vdd 0 shaper
-xcsa in csa_out fb 0 0 vbn vbp pd pdb vdd 0 csa_core
+xcsa in csa_out fb csa_rst 0 vbn vbp pd pdb vdd 0 csa_core
 
-* loop break between the amplifier output and its feedback capacitor
+* the krummenacher loads csa_out with its sense input; its output current goes to a fixed level, so it
+* neither closes a loop nor sets the input's dc current
+xkrum kout csa_out vref 0 vbn vbp pd pdb vdd 0 krummenacher
+vkout kout 0 {vdd-0.4}
+
+* loop break between the amplifier output and its feedback side
 vi fb csa_out dc 0 ac 0
 ii 0 csa_out dc 0 ac 0
 
-* operating point: the krummenacher sets the rest, a bench resistor and current set compression
-rop in fb {rfb}
-iop 0 in dc {idc}
+* a gigaohm holds the capacitor's gate-source voltage at dc, with its zero near 1 khz; vset is trimmed
+* until it cancels the drop of the input's dc current
+rset fb lx 1g
+vset lx in dc 0
 
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let idet = i(vdetm)*1e9
-echo idet_na = $&idet
-alter vi ac = 1
-alter ii ac = 0
-ac dec 20 20k 1g
-let vx1 = v(csa_out)
-let vy1 = v(fb)
-let iv1 = i(vi)
-set first = $curplot
-alter vi ac = 0
-alter ii ac = 1
-ac dec 20 20k 1g
-let vx2 = v(csa_out)
-let vy2 = v(fb)
-let iv2 = i(vi)
-let vx1 = {$first}.vx1
-let vy1 = {$first}.vy1
-let iv1 = {$first}.iv1
-wrdata tian_rest.txt vx1 vy1 iv1 vx2 vy2 iv2
-destroy all
-alterparam rfb = 1meg
-alterparam idc = 0.9u
-reset
-op
-let idet = i(vdetm)*1e9
-echo idet_na = $&idet
-alter vi ac = 1
-alter ii ac = 0
-ac dec 20 20k 1g
-let vx1 = v(csa_out)
-let vy1 = v(fb)
-let iv1 = i(vi)
-set first = $curplot
-alter vi ac = 0
-alter ii ac = 1
-ac dec 20 20k 1g
-let vx2 = v(csa_out)
-let vy2 = v(fb)
-let iv2 = i(vi)
-let vx1 = {$first}.vx1
-let vy1 = {$first}.vy1
-let iv1 = {$first}.iv1
-wrdata tian_comp.txt vx1 vy1 iv1 vx2 vy2 iv2
-destroy all
+foreach point -0.15 0 0.2 0.4 0.55 0.7 9
+  destroy all
+  let target = $point
+  if target > 5
+    alterparam rstv = 1
+    let target = 0
+  else
+    alterparam rstv = 0
+  end
+  reset
+  let trim = -target
+  alter vset dc = $&trim
+  op
+  repeat 4
+    let trim = trim + (v(in) - v(fb) - target)
+    alter vset dc = $&trim
+    op
+  end
+  let outdc = v(csa_out)
+  let vgs = v(in) - v(fb)
+  echo point $point csa_out = $&outdc vgs = $&vgs
+  alter vi ac = 1
+  alter ii ac = 0
+  ac dec 20 1 1g
+  let vx1 = v(csa_out)
+  let vy1 = v(fb)
+  let iv1 = i(vi)
+  set first = $curplot
+  alter vi ac = 0
+  alter ii ac = 1
+  ac dec 20 1 1g
+  let vx2 = v(csa_out)
+  let vy2 = v(fb)
+  let iv2 = i(vi)
+  let vx1 = {$first}.vx1
+  let vy1 = {$first}.vy1
+  let iv1 = {$first}.iv1
+  wrdata tian_{$point}.txt vx1 vy1 iv1 vx2 vy2 iv2
+end
 .endc
 .end
