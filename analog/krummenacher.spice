@@ -62,6 +62,18 @@ xmcnk k4 nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xmcuc pc boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shuts the mirrors off after boost
 xmcdn nc boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shuts the mirrors off after boost
 
+* wake-up settling
+* the reset leaves csa_out at the input's level, some 60 to 100 mV under vref. during boost a small ota
+* compares csa_out with vref and sinks or sources into the input, so csa_out reaches the rest in a few us
+* while the held slow node still sinks the leakage. its 10 nA tail keeps the loop well inside the csa's bandwidth
+xmst st nr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=40 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 40 units of the 0.25 nA reference
+xmsw st boost sts vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail switch
+xmsa sa out sts vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ senses csa_out
+xmsb in vref sts vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks from the input while csa_out is low
+xmsd sa sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode
+xmso in sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sources into the input while csa_out is high
+xmsu sa boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the mirror off outside boost
+
 * large-signal discharge
 * md1 is a wide lvt device and md2 a long regular one, so md1 holds the tail until csa_out falls about
 * 0.35 V below vref; past that md2 sinks the tail straight from the input

@@ -6,8 +6,8 @@ vlbias lbias 0 {vdd}
 rlbias lbias bias_on 1k
 vlrst lrst 0 {rstv*vdd}
 rlrst lrst csa_rst 1k
-xbias ibias bias_on csa_rst vbn vbp pd pdb vdd 0 bias
-xref vref vbn vdd 0 kink_reference
+xbias ibias bias_on vbn vbp pd pdb vdd 0 bias
+xref vref vbn pd vdd 0 kink_reference
 xshp csa_out out vbn vbp vdd 0 shaper
 xcsa in csa_out fb csa_rst 0 vbn vbp pd pdb vdd 0 csa_core
 

@@ -7,7 +7,7 @@ rlbias lbias bias_on 1k
 vlbst lbst 0 {boostv*vdd}
 rlbst lbst boost 1k
 xbias ibias bias_on vbn vbp pd pdb vdd 0 bias
-xref vref vbn vdd 0 kink_reference
+xref vref vbn pd vdd 0 kink_reference
 xcsa in csa_out csa_out 0 0 vbn vbp pd pdb vdd 0 csa_core
 xshp csa_out out vbn vbp vdd 0 shaper
 xkrum in kin vref boost vbn vbp pd pdb vdd 0 krummenacher

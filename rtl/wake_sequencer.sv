@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module wake_sequencer #(
-    parameter int RESET_CYCLES = 40,
-    parameter int CLEAR_CYCLES = 10,
-    parameter int BOOST_CYCLES = 80,
+    parameter int RESET_CYCLES = 60,
+    parameter int CLEAR_CYCLES = 20,
+    parameter int BOOST_CYCLES = 60,
     parameter int READY_CYCLES = 60
 ) (
     input  logic clk,

@@ -48,7 +48,7 @@ def run_bench(sources, work, defines=(), parameters=None):
 
 @pytest.mark.parametrize(
     "counts",
-    [(40, 10, 80, 60), (1, 1, 1, 1), (3, 2, 5, 2), (2, 1, 1, 4), (6, 6, 2, 3), (70, 33, 3, 129)],
+    [(60, 20, 60, 60), (1, 1, 1, 1), (3, 2, 5, 2), (2, 1, 1, 4), (6, 6, 2, 3), (70, 33, 3, 129)],
     ids=["default", "shortest", "short", "unequal", "clear_whole_reset", "wide"],
 )
 def test_rtl_bench(tmp_path, counts):
@@ -88,7 +88,8 @@ def test_mapped_clocking(mapped):
     assert len(gates) == 1
     assert gates[0][1] == "clk" and gates[0][-2] == "gated_clk"
     flops = [fields for fields in flops if fields not in gates]
-    assert len(flops) >= 13
+    # two synchroniser flops, released, boost, ready, the clear, and six count bits for 60 cycles
+    assert len(flops) == 12
     for fields in flops:
         assert fields[1] == "gated_clk", " ".join(fields)
     assert all("clk" not in fields[2:-1] for fields in instances if fields not in gates)

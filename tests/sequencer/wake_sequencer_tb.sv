@@ -2,9 +2,9 @@
 
 module wake_sequencer_tb;
 
-    parameter int RESET_CYCLES = 40;
-    parameter int CLEAR_CYCLES = 10;
-    parameter int BOOST_CYCLES = 80;
+    parameter int RESET_CYCLES = 60;
+    parameter int CLEAR_CYCLES = 20;
+    parameter int BOOST_CYCLES = 60;
     parameter int READY_CYCLES = 60;
 
     localparam realtime PERIOD = 100.0;
