@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification, the locked
-limits and the plan. A second set of cases came later from a reading of the plan and specification.
-Design work then turned up further faults, which are added here with the same columns. Each row names
+limits and the plan (R1 to R12). A second set of cases came later from a reading of the plan and
+specification (C1 to C4). The first cut's measurements led to a revised plan, reviewed the same way
+(R13 to R22). Design work turned up further faults (D1 onwards), which are added with the same columns. Each row names
 the bench or test that covers the finding and whether that has been run. A run named "schematic, tt"
-was made with ``signoff sim signoff/rappel.toml BENCH --corner tt``; "whole run" means the full
-``signoff run signoff/rappel.toml`` at tt, slow_cold and fast_hot, on the schematic.
+was made with ``signoff sim signoff/rappel.toml BENCH --corner tt``. "First whole run" is the full
+``signoff run signoff/rappel.toml`` on the first cut (schematic); "whole run" is the same command on
+commit 4cc89df, with the CSA core extracted and the other blocks schematic.
 
 .. list-table::
    :header-rows: 1
@@ -35,37 +37,39 @@ was made with ``signoff sim signoff/rappel.toml BENCH --corner tt``; "whole run"
      - slow_cold and fast_hot, monotonic. The input device's source-gate voltage moves with corner,
        so 2 pC drives the output below its floor at slow_cold or the reset has no room at fast_hot.
      - high
-     - pfet_01v8 cannot be used at all (R13). pfet_01v8_lvt input, no output cascode on the pmos
-       side, wide low-vdsat sink. Closes at tt and slow_cold; open at fast_hot (R13).
-     - ``op`` (schematic, three corners, run); ``mono`` (whole run: met at every corner)
+     - pfet_01v8 cannot be used at all (D1). pfet_01v8_lvt input; the two-stage core of the revised
+       plan (R13) swings its output from 0.15 V to vdd - 0.12 V, and the reference places the rest by
+       corner (D15). The window closes with at least 59 mV at every corner at 0 and 50 nA.
+     - ``op`` window row and ``mono`` (whole run: window 59 to 106 mV, slope 0.101 to 0.123 mV/fC)
    * - R4
      - fast_hot, 50 nA. The Krummenacher pair's source lands near vdd and its tail leaves
        saturation.
      - high
-     - Followers shift both pair inputs down; 3 nA tail of twelve long devices. At fast_hot the
-       input sits 0.24 V from vdd and m1 has 14 mV of drain-source voltage: still open (R13).
-     - ``op`` (schematic, three corners, run); ``reset_loop`` (whole run)
+     - The rebuilt Krummenacher has an nmos pair whose inputs sit at ``csa_out`` and vref, and m1's
+       current returns through a 1:1 pfet mirror that needs 0.12 V under vdd; it keeps 159 mV at
+       fast_hot. m1 itself keeps -3 to 127 mV over its weak-inversion allowance.
+     - ``op`` window row (whole run); ``sensitivity_capacity`` at 75 nA (whole run: 4.86 to 6.23 mV/fC)
    * - R5
      - 70 C, ENC. Krummenacher shot noise, folding sink, shaper resistor and the kit's extra channel
        noise add up to about 360 e-.
      - high
      - Tail 3 nA with N = 25, CR capacitor 5 pF, per-device ``.noise`` parts printed by ``enc``.
-       The kit carries flicker noise (R14), and the bias mirrors and the shaper each added several
-       hundred e- (R15, R21).
-     - ``enc`` at 0 and 70 C (whole run, three corners: 939 to 1,131 e-; unmet, listed)
+       The kit carries flicker noise (D2), and the bias mirrors and the shaper each added several
+       hundred e- (D3, D9).
+     - ``enc`` at 0 and 70 C (first whole run: 939 to 1,131 e-; whole run: 254 to 303 e-, met)
    * - R6
      - Every corner, wake-up. Power-down empties the slow node, and the reset lands away from the
        loop's rest.
      - high
      - Hold switches on C_K and on m3's source; a proportional boost OTA moves csa_out to vref.
-       From a held C_K the channel wakes at tt; from an empty C_K it does not (R17).
-     - ``wakeup`` from a held C_K at 0, 1 and 50 nA (whole run: 18.15 us at slow_cold and fast_hot at 1 nA; other points unmet, R23)
+       From a held C_K the channel wakes at tt; from an empty C_K it does not (D5).
+     - ``wakeup`` from a held C_K at 0, 1 and 50 nA (first whole run: 18.15 us at slow_cold and fast_hot at 1 nA; other points unmet, D11)
    * - R7
      - fast_hot, power-down. A free-running 10 MHz clock into 13 flops draws about 3.7 uA.
      - high
      - The sequencer gates its own clock and clears asynchronously; the power-down and wake-up
        benches run its synthesized netlist of kit cells at transistor level.
-     - ``powerdown`` (whole run, fast_hot: 0.31 uA); Icarus reset test (``seq``, run)
+     - ``powerdown`` (whole run, fast_hot: 0.41 uA); Icarus reset test (``seq``, run)
    * - R8
      - fast_hot, recovery after 2 pC at 50 nA. The slow node winds up during the hit, the output
        overshoots and unwinds through m4 alone.
@@ -73,18 +77,18 @@ was made with ``signoff sim signoff/rappel.toml BENCH --corner tt``; "whole run"
      - N x I_K is 1.45 times the 50 nA point, which bounds the wind-up but not the overshoot (650 to
        780 us at tt). A second pair sinks up to 30 nA from the input once csa_out falls 0.35 V below
        its rest, so the charge leaves in tens of us and the slow node hardly winds up.
-     - ``recovery`` (whole run: 303 to 412 us)
+     - ``recovery`` (first whole run: 303 to 412 us; whole run: 62 to 82 us)
    * - R9
      - slow_cold, peaking. res_xhigh_po spreads too far for the peaking window.
      - medium
      - res_high_po throughout the shaper.
-     - ``pulse`` (whole run: 0.85 to 1.19 us)
+     - ``pulse`` (whole run: 0.91 to 1.22 us)
    * - R10
      - slow_cold, monotonic. A five-transistor OTA tops out near 0.9 V; a middle stage swinging down
        from 0.3 V clips.
      - medium
      - Each shaper stage has its own baseline; the OTAs swing from 0.15 V to vdd - 0.15 V.
-     - ``mono`` (whole run: 0.119 to 0.125 mV/fC)
+     - ``mono`` (whole run: 0.101 to 0.123 mV/fC)
    * - R11
      - 0 and 70 C points of every row. A bench diode with default EG and XTI carries 324 times
        the leakage at 70 C.
@@ -95,14 +99,86 @@ was made with ``signoff sim signoff/rappel.toml BENCH --corner tt``; "whole run"
    * - R12
      - CI time. The mismatch row costs minutes of CPU.
      - low
-     - The logic-bearing benches dominate instead (R19); CI runs with all cores.
-     - CI log: the whole sign-off run took 33 minutes on 8 cores
+     - The logic-bearing benches dominate instead (D7); CI runs with all cores.
+     - CI log: the first whole sign-off run took 33 minutes on 8 cores; the whole run on commit 4cc89df took 10.5 minutes, with the logic co-simulated in the wake-up and power benches
+   * - R13
+     - Every corner, CSA sign. A class-A stage after the folded cascode makes the amplifier
+       non-inverting, so the feedback closes positive; the hot rest sits 16 to 37 mV under the ceiling,
+       and in reset the feedback factor is about 1.
+     - high
+     - The folded branch returns through a 1:1 degenerated lvt mirror into ``o2``, which drives an nfet
+       output stage, so ``in`` to ``csa_out`` inverts. The pull-up is wide (0.12 V of saturation); the
+       hot rest keeps 63 mV. Reset is compensated apart (R20).
+     - ``op`` window margins and ``csa_loop`` from rest to 2 pC and in reset (whole run: 54 to 70 deg);
+       ``core_loop`` (extracted core alone: 57 to 83 deg)
+   * - R14
+     - 50 nA, reset loop. With a fixed tail the C_K a 45 deg margin needs grows to about 90 pF.
+     - high
+     - Tail that follows m4 (0.5 nA at 0 nA, 2.6 nA at 50 nA), N = 40, C_K about 75 pF in an n-well
+       on vss. With the first cut's core the loop keeps 53 to 79 deg at every leakage (Krummenacher
+       block runs). With the two-stage core the low-frequency return ratio reads the wrong sign (D21).
+     - ``reset_loop`` at 0, 1 and 50 nA and in boost (whole run: no value, listed)
+   * - R15
+     - 50 nA, recovery after 2 pC with a 0.5 nA tail. The slow node winds up and recovery takes 460 to
+       550 us.
+     - high
+     - The tail of R14 and a discharge pair that sinks about 60 nA from the input once ``csa_out``
+       falls 0.35 V under vref.
+     - ``recovery`` at 0, 1 and 50 nA with reference and probe charges (whole run: 59 to 105 us)
+   * - R16
+     - Wake-up from an empty or drooped C_K. Charging 80 pF from nA takes tens of ms while ``ready``
+       rises by count.
+     - high
+     - Partly. A 10 nA OTA into the input brings ``csa_out`` to vref during boost, so a held node
+       wakes in 18.15 us; an empty node is not charged (D22), and a 1 s droop is expected to settle late
+       at fast_hot (``doc/notes.rst``, hold).
+     - ``wakeup`` from held and empty nodes at 0, 1 and 50 nA with the probe (whole run: held met at tt
+       and fast_hot and at 1 nA everywhere; empty met at 0 nA only; listed)
+   * - R17
+     - C_K to vdd makes m3's current follow the supply, about 1.3 nA per mV at 50 nA.
+     - high (silicon)
+     - C_K is a pfet_01v8 in an n-well on vss, run in accumulation.
+     - ``wakeup`` with 0.3 ohm in series with every bench supply (whole run)
+   * - R18
+     - A flat shaper baseline also comes from a railed CSA, so the recovery and wake-up rows would pass
+       a dead channel.
+     - high
+     - The recovery and wake-up measurements fail the run unless a 10 fC probe converts within 5 % of a
+       reference (before the hit, or an acquiring copy) and, in recovery, ``csa_out`` is back within
+       20 mV of its rest. The wake-up check caught a railed channel at slow_cold and 50 nA (-98.6 %).
+     - ``meas.recovery`` and ``meas.settle`` with their tests (run); ``recovery`` and ``wakeup`` (whole run)
+   * - R19
+     - Compression, CSA stability. The Miller zero falls below the compressed crossover.
+     - high
+     - Nulling resistor of 1.3 kohm, just above 1/gm of the output device at its weakest corner. A
+       triode nfet was tried first and lost its drive at slow_cold (D16).
+     - ``csa_loop`` at feedback points from rest to beyond 2 pC (whole run)
+   * - R20
+     - Reset, CSA stability. The minimum switch into 14.5 pF leaves negative margin in reset.
+     - high
+     - Confirmed: 7 to 17 deg with the switch closed. The clear switch acts only for the first 2 us,
+       while the amplifier biases; the rest of reset goes through about 100 kohm with a switched
+       1.5 pF across the feedback (D17).
+     - ``csa_loop`` in reset (whole run: 54 to 70 deg); ``wakeup`` (whole run)
+   * - R21
+     - Compression, margin. The output pole, the mirror's pole and the fold pole lag 38 to 73 deg at a
+       20 MHz crossover.
+     - medium
+     - Mirror degeneration 0.1 V, gain-bandwidth near 30 MHz; the compressed crossover lies at 7 to
+       13 MHz.
+     - ``csa_loop`` at 0.55 and 0.7 V of capacitor bias, three corners (run)
+   * - R22
+     - slow_cold, least slope. The degenerated mirror caps the first stage's slew.
+     - medium
+     - 0.1 V of degeneration; the 2 pC transient at slow_cold shows no slew loss, and the slope's limit
+       there came from the shaper's swing instead (D19).
+     - ``mono`` (whole run: 0.101 mV/fC at slow_cold)
    * - C1
      - Wake-up with C_K at 0 V (first power-up, droop after a long power-down, or power-down during
        recovery). Boost does not charge C_K, so the leakage is not sunk after boost and ready rises
        early.
      - high
-     - Open. An integral boost path onto C_K was tried and oscillated (R18); the wake-up bench
+     - Open. An integral boost path onto C_K was tried and oscillated (D6); the wake-up bench
        covers the held case only.
      - still open; listed in ``signoff/pending``
    * - C2
@@ -121,27 +197,27 @@ was made with ``signoff sim signoff/rappel.toml BENCH --corner tt``; "whole run"
      - The replica of C2 puts the rest at vref at every leakage, so the boost target is the loop's own
        rest. The wake-up bench runs 0, 1 and 50 nA (a project row holds the 0 and 50 nA points) and
        starts from the slow node, the replica's gate and its integrator as held through power-down.
-     - ``wakeup`` and the ``wakeup_leakage`` row (whole run; unmet for the drift of R23, listed)
+     - ``wakeup`` and the ``wakeup_leakage`` row (first whole run; unmet for the drift of D11, listed)
    * - C4
      - No check ties ``ready`` to a settled baseline.
      - medium
      - The wake-up measurement fails the run when ready is missing, falls again, or rises before the
        baseline stays within 2 mV, and reports the later of the two times.
      - ``meas.settle wakeup`` and its tests (run)
-   * - R13
+   * - D1
      - All corners, input window. pfet_01v8 needs 0.95 to 1.11 V of source-gate voltage at 400 uA,
        not 0.45 to 0.75 V; with it the 2 pC point lies below ground at slow_cold.
      - high
      - pfet_01v8_lvt (0.24 to 0.57 V). The window then closes at tt and slow_cold but not at
        fast_hot, where the input sits 0.24 V under vdd.
      - ``op`` (schematic, all corners, run); open at fast_hot
-   * - R14
+   * - D2
      - ENC. The plan assumed no flicker noise in the kit; the FET models carry it (fnoimod 1), and it
        dominates the input device and the sink below about 300 kHz.
      - high
      - Counted: ``enc`` integrates it, and the datasheet will state that the figure includes it.
      - ``enc`` (schematic, tt, run)
-   * - R15
+   * - D3
      - ENC. The sink mirror has a ratio of 23 and the load mirror 7.5, so the reference devices' noise
        reaches the fold node multiplied; the first channel read 3,900 e- (schematic, tt, with a noiseless
        stand-in shaper).
@@ -149,31 +225,31 @@ was made with ``signoff sim signoff/rappel.toml BENCH --corner tt``; "whole run"
      - Filters on the sink, load and cascode gates, each a device held below threshold (near a
        gigaohm) with 5 to 15 pF, bypassed while ``csa_rst`` is high so wake-up is not slowed.
      - ``enc`` per-device parts (schematic, tt, run)
-   * - R16
+   * - D4
      - slow_cold, operating point. nfet_01v8 of 0.42 um by 20 um near zero drain-source voltage makes
        the operating point diverge.
      - medium
      - That geometry is not used where the drain-source voltage is near zero.
      - ``op`` (schematic, slow_cold, run)
-   * - R17
+   * - D5
      - tt, Krummenacher. Narrow (0.42 um) pfets carry about four times the current their W/L
        says, so a three-device stack gave an 11.7 nA tail instead of 3 nA.
      - medium
      - Twelve devices in series: 2.9 nA at tt.
      - ``op`` (schematic, tt, run)
-   * - R18
+   * - D6
      - Wake-up. A proportional path through the main pair and an integral path onto C_K form two
        integrators around the CSA and oscillate.
      - high
      - Separate proportional boost OTA into the input; the integral path was removed.
      - ``reset_loop`` in boost (schematic, tt, run: 83 deg)
-   * - R19
+   * - D7
      - CI time. The synthesized sequencer at transistor level needs reltol 1e-4, else its counter
        races through edges; it then runs at about 20 s per simulated us.
      - medium
      - The three logic-bearing benches are kept short (10, 28 and 3 x 35 us).
-     - CI log: the whole sign-off run took 33 minutes on 8 cores
-   * - R20
+     - CI log: the first whole sign-off run took 33 minutes; the wake-up and power benches now co-simulate the RTL (D26)
+   * - D8
      - tt, 50 nA, reset loop. With C_K of 5 pF the margin was 33 deg (schematic, with a stand-in
        shaper).
      - high
@@ -181,8 +257,8 @@ was made with ``signoff sim signoff/rappel.toml BENCH --corner tt``; "whole run"
        the slow node grows with the leakage while the imbalanced pair's stays small, and the classic
        loop showed 50 deg only because its rest had moved into compression, where Cf is larger.
        Keeping 45 deg this way needs C_K near 90 pF; another compensation is open.
-     - ``reset_loop`` (whole run: 32.7 deg at fast_hot, unresolved at 50 nA at tt and slow_cold; unmet, listed)
-   * - R21
+     - ``reset_loop`` (first whole run: 32.7 deg at fast_hot, unresolved at 50 nA at tt and slow_cold; unmet, listed)
+   * - D9
      - ENC. The first shaper's three low-current OTAs added about 380 uV referred to its input, some
        470 e-.
      - high
@@ -190,7 +266,7 @@ was made with ``signoff sim signoff/rappel.toml BENCH --corner tt``; "whole run"
        back), folded-cascode OTAs, 360 uA in all. 58 uV at tt, 52 uV at slow_cold, 68 uV at fast_hot,
        about 90 e- of the channel's noise at tt.
      - ``enc`` parts and ``shaper_tb`` (schematic, three corners, run)
-   * - R22
+   * - D10
      - Phase margin read through an unresolved resonance. The reset loop at 50 nA has a sharp
        low-frequency resonance; the unwrapped phase rose past it and the margin read 389 deg, which
        counted as a pass.
@@ -198,7 +274,7 @@ was made with ``signoff sim signoff/rappel.toml BENCH --corner tt``; "whole run"
      - A margin above 180 deg is now an error of the measurement, and the reset-loop sweep has 50
        points a decade.
      - ``tests/test_meas_loop.py``; ``reset_loop`` (run)
-   * - R23
+   * - D11
      - tt, wake-up. After boost csa_out drifts by about 11 mV/us for tens of us, so the shaper baseline
        is still outside 2 mV at 30 us. The boost mirror's gate was left floating when boost ended
        (fixed); the replica pair also settles slowly after the bias comes up and moves m1's gate.
@@ -206,3 +282,99 @@ was made with ``signoff sim signoff/rappel.toml BENCH --corner tt``; "whole run"
      - Open. A faster replica (ten times the current, no integrator capacitor) oscillated, and one
        with a 0.1 pF integrator still wandered; both were dropped.
      - ``wakeup`` (schematic, three corners, run: 18.15 us at slow_cold and fast_hot, no value at tt)
+   * - D12
+     - fast_hot, 70 C, ENC of the two-stage core. The nmos cascode's gate noise and the bias lines reach
+       the fold node through the input device's drain conductance: 458 e- with the sink and cascode gates
+       filtered.
+     - high
+     - A pfet_01v8 cascode with its gate on vss on the input device; with it and the filters the channel
+       reads 287 e- on the schematic at the same point.
+     - ``enc`` per-device parts (whole run: 254 to 303 e-)
+   * - D13
+     - fast_hot, 70 C, gate filters. A pseudo-resistor held no dc (``vbn`` at 16 mV); a MOS capacitor's
+       gate current across a gigaohm collapsed the cascode gate to 11 mV; a strongly-on pfet resistor
+       added 777 e- of its own noise.
+     - high
+     - A weak-inversion pfet biased from a wide diode at 10 nA, about 2 Gohm, with MIM capacitors.
+     - ``op`` and ``enc`` at fast_hot (whole run)
+   * - D14
+     - slow_cold, operating point. nfet_01v8 0.42 x 20 um in series evaluates to NaN at ss near zero
+       drain-source voltage; every node went NaN.
+     - medium
+     - 0.5 um width for those devices.
+     - every bench at slow_cold (whole run)
+   * - D15
+     - slow_cold, 2 pC. The rest sat 95 mV above the input, so the 2 pC swing overloaded the shaper's
+       first stage and the slope fell to 0.094 mV/fC.
+     - medium
+     - The reference's offset current has a part that follows the nfet threshold: 54 mV at slow_cold,
+       75 mV at tt, 106 mV at fast_hot.
+     - ``mono`` at slow_cold (whole run: 0.101 mV/fC, 1 % over the limit)
+   * - D16
+     - slow_cold, compression. A triode nfet as the nulling resistor lost its drive and the loop read
+       -62 deg.
+     - high
+     - 1.3 kohm poly resistor.
+     - ``csa_loop`` (whole run: 54 to 70 deg)
+   * - D17
+     - Reset. Several Mohm of reset path kept 54 deg but let the Krummenacher's nA hold ``csa_out`` up to
+       1 V from the input, and the channel woke railed.
+     - high
+     - About 100 kohm with 1.5 pF switched across the feedback during reset.
+     - ``csa_loop`` in reset and ``wakeup`` (whole run)
+   * - D18
+     - Wake-up. ``o2`` floated in power-down and the output nfet held the input at 0 V; the filter
+       bypasses took 4 us; the reset left ``csa_out`` 80 mV under vref and the boost then wound the slow
+       node up; the channel woke railed.
+     - high
+     - Power-down gate on ``o2``, transmission-gate bypasses, a 10 nA OTA that brings ``csa_out`` to
+       vref during boost, reset 6 us with a 2 us clear.
+     - ``wakeup`` (whole run: 18.15 us at 1 nA at every corner)
+   * - D19
+     - Peaking and slope. The two-stage CSA's rise gave 1.22 us at tt; shortening the shaper lowered the
+       2 pC slope at slow_cold.
+     - medium
+     - Shaping resistors scaled by 0.72, last stage gain 1.42 with its level shift to vss.
+     - ``pulse`` and ``mono`` (whole run)
+   * - D20
+     - Extracted core. The drawn capacitor array adds about 44 fF between ``in`` and ``fb``, and the
+       sensitivity fell 15 %.
+     - medium
+     - Parallel MIM cut to 5.5 x 3.05 um.
+     - ``sens`` (whole run, extracted core: 4.52 to 6.22 mV/fC)
+   * - D21
+     - Reset loop with the two-stage core. The return ratio reads a flat 1e6 at -179 deg below 0.1 Hz,
+       while a dc step at the break is regulated away.
+     - high
+     - Open; not understood yet. The crossovers keep 60 to 80 deg.
+     - ``reset_loop`` (whole run: no value; listed in ``signoff/pending``)
+   * - D22
+     - Wake-up from an empty slow node. A boost through m3 sees its loop gain change 300 times with the
+       leakage.
+     - high
+     - Open after three attempts (``doc/notes.rst``).
+     - ``wakeup`` empty start (whole run: met at 0 nA only; listed)
+   * - D23
+     - fast_hot, power-down. The reference's new divider drew 4 uA (7.5 uA in all).
+     - medium
+     - Power-down switch on the divider.
+     - ``powerdown`` (whole run: 0.41 uA)
+   * - D24
+     - slow_cold, 50 nA, wake-up from a held node. The baseline settles at 25 us and the probe reads
+       -98.6 %; at 0 nA it settles 16 ns after ``ready``.
+     - high
+     - Open. A lower-resistance lvt reset path fixed 0 nA but leaked in acquisition and broke the CSA
+       loop's low-frequency phase at fast_hot, so it was not kept.
+     - ``wakeup_leakage`` (whole run; listed)
+   * - D25
+     - Drawn core. The first cut's ``xcfn`` was written with its gate on vss, so it was no capacitor.
+     - low
+     - Found in LVS while drawing; the core now uses a MIM there.
+     - ``signoff run signoff/csa_core.toml`` (run: pass)
+   * - D26
+     - CI time. The transistor-level sequencer costs about 25 s of CPU per simulated us.
+     - medium
+     - The wake-up and power benches run the RTL through d_cosim; the power-down bench keeps the kit
+       cells at reltol 1e-4, as the default reads its current 10 to 25 % low. The co-simulated edges
+       match the transistor logic within 2 ns.
+     - whole run: 10.5 minutes on 8 cores
