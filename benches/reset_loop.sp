@@ -24,19 +24,26 @@ foreach boosted 0 1
     alterparam ileak = {$leak}n
     alterparam boostv = $boosted
     reset
+
+    * through the line's 0.3 ohm, csa_out moves vdd and vref by about 1e-6 of its swing. that path goes
+    * around the break, and with the loop's dc gain near 1e9 it leaves the broken loop unstable below
+    * 0.1 hz, so the loop is measured on a stiff supply
+    alter rsupply = 1u
     op
     let idet = i(vdetm)*1e9
     echo idet_na = $&idet
     alter vi ac = 1
     alter ii ac = 0
-    ac dec 50 1m 100meg
+
+    * the loop's lowest pole sits at some tens of uhz at 0 and 1 na
+    ac dec 50 1u 100meg
     let vx1 = v(csa_out)
     let vy1 = v(kin)
     let iv1 = i(vi)
     set first = $curplot
     alter vi ac = 0
     alter ii ac = 1
-    ac dec 50 1m 100meg
+    ac dec 50 1u 100meg
     let vx2 = v(csa_out)
     let vy2 = v(kin)
     let iv2 = i(vi)

@@ -115,9 +115,9 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - 50 nA, reset loop. With a fixed tail the C_K a 45 deg margin needs grows to about 90 pF.
      - high
      - Tail that follows m4 (0.5 nA at 0 nA, 2.6 nA at 50 nA), N = 40, C_K about 75 pF in an n-well
-       on vss. With the first cut's core the loop keeps 53 to 79 deg at every leakage (Krummenacher
-       block runs). With the two-stage core the low-frequency return ratio reads the wrong sign (D21).
-     - ``reset_loop`` at 0, 1 and 50 nA and in boost (whole run: no value, listed)
+       on vss. Acquiring, the loop keeps 57 to 78 deg at every corner and leakage; in boost at 50 nA
+       it keeps 42.7 deg at slow_cold (D21).
+     - ``reset_loop`` at 0, 1 and 50 nA and in boost (scratch runs on the extracted core; listed)
    * - R15
      - 50 nA, recovery after 2 pC with a 0.5 nA tail. The slow node winds up and recovery takes 460 to
        550 us.
@@ -343,11 +343,13 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - Parallel MIM cut to 5.5 x 3.05 um.
      - ``sens`` (whole run, extracted core: 4.52 to 6.22 mV/fC)
    * - D21
-     - Reset loop with the two-stage core. The return ratio reads a flat 1e6 at -179 deg below 0.1 Hz,
-       while a dc step at the break is regulated away.
+     - Reset loop with the two-stage core. The return ratio reads a flat 1e6 at -179 deg below 0.1 Hz:
+       through the supply's 0.3 ohm, ``csa_out`` moves vdd and vref, a path around the break that makes
+       the broken loop unstable while the closed one is stable (20 s transients).
      - high
-     - Open; not understood yet. The crossovers keep 60 to 80 deg.
-     - ``reset_loop`` (whole run: no value; listed in ``signoff/pending``)
+     - The bench measures the loop on a stiff supply from 1 uHz. It then shows 42.7 deg at slow_cold in
+       boost at 50 nA, where the boost OTA's loop crosses near 130 kHz; open.
+     - ``reset_loop`` (scratch runs, extracted core: 47.6, 42.7, 54.8 deg; listed in ``signoff/pending``)
    * - D22
      - Wake-up from an empty slow node. A boost through m3 sees its loop gain change 300 times with the
        leakage.

@@ -46,15 +46,15 @@ ENC includes the kit's flicker noise.
 | Active power (mW) | at most 1.8 at tt | 1.67 | | | met |
 | CSA loop phase margin, rest to 2 pC and in reset (deg) | at least 45 | 70.2 | 53.7 | 54.5 | met |
 | CSA core alone, extracted (deg) | at least 45 | 72.1 | 83.1 | 57.2 | met |
-| Reset loop phase margin (deg) | at least 45 | no value | no value | no value | unmet |
+| Reset loop phase margin, acquiring and in boost (deg) | at least 45 | 47.6 | 42.7 | 54.8 | unmet at slow_cold |
 | Shaper loops, worst margin (deg) | at least 45 | 66.3 | 65.7 | 69.4 | met |
 | Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | met |
 | Model agreement, sequencer flow rows | | | | | not built |
 
 A wake-up "no value" means the measurement refused the run: the baseline settled after `ready`, or a
-10 fC probe after `ready` did not convert within 5 % of an acquiring copy's peak. The reset loop's
-return ratio reads a flat, large loop gain of the wrong sign below 0.1 Hz with this core, so no margin is
-read; `doc/notes.rst` gives the measurements.
+10 fC probe after `ready` did not convert within 5 % of an acquiring copy's peak. The reset loop is
+measured on a stiff supply, since the supply line's 0.3 ohm forms a path around its break
+(`doc/notes.rst`).
 
 The channel compresses as planned: about 5.5 mV/fC below 20 fC and 0.12 mV/fC at 2 pC at tt.
 
