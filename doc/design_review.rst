@@ -117,14 +117,15 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - Tail that follows m4 (0.5 nA at 0 nA, 2.6 nA at 50 nA), N = 40, C_K about 75 pF in an n-well
        on vss. Acquiring, the loop keeps 57 to 78 deg at every corner and leakage; in boost at 50 nA
        it keeps 42.7 deg at slow_cold (D21).
-     - ``reset_loop`` at 0, 1 and 50 nA and in boost (scratch runs on the extracted core; listed)
+     - ``reset_loop`` at 0, 1 and 50 nA and in boost (CI's whole run on commit 8aa3e94; listed)
    * - R15
      - 50 nA, recovery after 2 pC with a 0.5 nA tail. The slow node winds up and recovery takes 460 to
        550 us.
      - high
      - The tail of R14 and a discharge pair that sinks about 60 nA from the input once ``csa_out``
        falls 0.35 V under vref.
-     - ``recovery`` at 0, 1 and 50 nA with reference and probe charges (whole run: 59 to 105 us)
+     - ``recovery`` at 0, 1 and 50 nA with reference and probe charges (whole run: 59 to 105 us; after
+       10 pC, 166 to 365 us in CI's whole run on commit 8aa3e94)
    * - R16
      - Wake-up from an empty or drooped C_K. Charging 80 pF from nA takes tens of ms while ``ready``
        rises by count.
@@ -349,7 +350,7 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - high
      - The bench measures the loop on a stiff supply from 1 uHz. It then shows 42.7 deg at slow_cold in
        boost at 50 nA, where the boost OTA's loop crosses near 130 kHz; open.
-     - ``reset_loop`` (scratch runs, extracted core: 47.6, 42.7, 54.8 deg; listed in ``signoff/pending``)
+     - ``reset_loop`` (CI's whole run on commit 8aa3e94: 47.6, 42.7, 54.8 deg; listed in ``signoff/pending``)
    * - D22
      - Wake-up from an empty slow node. A boost through m3 sees its loop gain change 300 times with the
        leakage.

@@ -21,8 +21,8 @@ gates feeds every block, and a small sequencer wakes the channel from power-down
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/rappel.toml`, on commit
-4cc89df, the run that CI repeats. The CSA core is simulated from its extracted layout and the other blocks
+Every figure below comes from one whole sign-off run, `signoff run signoff/rappel.toml`, made by
+`.ci/run` on a clean clone of commit 8aa3e94 (20 minutes on 8 cores for the whole of CI). The CSA core is simulated from its extracted layout and the other blocks
 from their schematics. The core's own configuration, `signoff run signoff/csa_core.toml`, passes DRC,
 LVS, extraction and its loop row. The specification's limits are in `signoff/rappel.limits.toml` and
 `signoff/csa_core.limits.toml`, and every unmet row is listed with its reason in `signoff/pending`. The
@@ -38,6 +38,7 @@ ENC includes the kit's flicker noise.
 | Peaking time, 10 fC (us) | 0.9 to 1.1 at tt, 0.7 to 1.3 | 1.050 | 1.224 | 0.907 | met |
 | Recovery after 2 pC at 50 nA (us) | at most 500 | 63 | 82 | 62 | met |
 | Recovery at 0 and 1 nA, project row (us) | at most 500 | 80 / 89 | 105 / 104 | 59 / 60 | met |
+| Recovery after 10 pC at 0, 1 and 50 nA, project row (us) | at most 500 | 212 / 228 / 314 | 266 / 263 / 365 | 166 / 169 / 288 | met |
 | Wake-up at 1 nA (us) | at most 20 | 18.15 | 18.15 | 18.15 | met |
 | Wake-up at 0 and 50 nA, project row (us) | at most 20 | 18.15 / 18.15 | no value / no value | 18.15 / 18.15 | unmet at slow_cold |
 | Wake-up from an empty slow node, project rows (us) | at most 20 | 18.15 at 0 nA only | no value | 18.15 at 0 nA only | unmet |
