@@ -70,8 +70,8 @@ xmst st nr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=40 ad=0.12 as=0.12 pd=1
 xmsw st boost sts vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail switch
 xmsa sa out sts vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ senses csa_out
 xmsb in vref sts vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks from the input while csa_out is low
-xmsd sa sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode
-xmso in sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sources into the input while csa_out is high
+xmsd sa sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror diode, small so its pole at nA stays far above the loop
+xmso in sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sources into the input while csa_out is high
 xmsu sa boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the mirror off outside boost
 
 * large-signal discharge

@@ -115,9 +115,9 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - 50 nA, reset loop. With a fixed tail the C_K a 45 deg margin needs grows to about 90 pF.
      - high
      - Tail that follows m4 (0.5 nA at 0 nA, 2.6 nA at 50 nA), N = 40, C_K about 75 pF in an n-well
-       on vss. Acquiring, the loop keeps 57 to 78 deg at every corner and leakage; in boost at 50 nA
-       it keeps 42.7 deg at slow_cold (D21).
-     - ``reset_loop`` at 0, 1 and 50 nA and in boost (CI's whole run on commit 8aa3e94; listed)
+       on vss. The loop keeps 53.7 deg or more at every corner and leakage, acquiring and in boost,
+       once the boost OTA's mirror pole was moved out (D21).
+     - ``reset_loop`` at 0, 1 and 50 nA and in boost (scratch runs on the extracted core)
    * - R15
      - 50 nA, recovery after 2 pC with a 0.5 nA tail. The slow node winds up and recovery takes 460 to
        550 us.
@@ -348,9 +348,10 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
        through the supply's 0.3 ohm, ``csa_out`` moves vdd and vref, a path around the break that makes
        the broken loop unstable while the closed one is stable (20 s transients).
      - high
-     - The bench measures the loop on a stiff supply from 1 uHz. It then shows 42.7 deg at slow_cold in
-       boost at 50 nA, where the boost OTA's loop crosses near 130 kHz; open.
-     - ``reset_loop`` (CI's whole run on commit 8aa3e94: 47.6, 42.7, 54.8 deg; listed in ``signoff/pending``)
+     - The bench measures the loop on a stiff supply from 1 uHz. It then showed 42.7 deg at slow_cold in
+       boost at 50 nA, from the pole of the boost OTA's mirror; the mirror is now 0.5 x 2 um.
+     - ``reset_loop`` (CI's whole run on commit 8aa3e94: 42.7 deg; scratch runs after the mirror change:
+       53.7 to 59.9 deg)
    * - D22
      - Wake-up from an empty slow node. A boost through m3 sees its loop gain change 300 times with the
        leakage.
