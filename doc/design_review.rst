@@ -117,7 +117,7 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - Tail that follows m4 (0.5 nA at 0 nA, 2.6 nA at 50 nA), N = 40, C_K about 75 pF in an n-well
        on vss. The loop keeps 53.7 deg or more at every corner and leakage, acquiring and in boost,
        once the boost OTA's mirror pole was moved out (D21).
-     - ``reset_loop`` at 0, 1 and 50 nA and in boost (scratch runs on the extracted core)
+     - ``reset_loop`` at 0, 1 and 50 nA and in boost (CI's whole run on commit 71b9fe6: 53.7 to 59.9 deg)
    * - R15
      - 50 nA, recovery after 2 pC with a 0.5 nA tail. The slow node winds up and recovery takes 460 to
        550 us.
@@ -350,8 +350,8 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - high
      - The bench measures the loop on a stiff supply from 1 uHz. It then showed 42.7 deg at slow_cold in
        boost at 50 nA, from the pole of the boost OTA's mirror; the mirror is now 0.5 x 2 um.
-     - ``reset_loop`` (CI's whole run on commit 8aa3e94: 42.7 deg; scratch runs after the mirror change:
-       53.7 to 59.9 deg)
+     - ``reset_loop`` (CI's whole run on commit 8aa3e94: 42.7 deg; CI's whole run on commit 71b9fe6
+       after the mirror change: 53.7 to 59.9 deg)
    * - D22
      - Wake-up from an empty slow node. A boost through m3 sees its loop gain change 300 times with the
        leakage.

@@ -22,7 +22,7 @@ gates feeds every block, and a small sequencer wakes the channel from power-down
 ## Results
 
 Every figure below comes from one whole sign-off run, `signoff run signoff/rappel.toml`, made by
-`.ci/run` on a clean clone of commit 8aa3e94 (20 minutes on 8 cores for the whole of CI). The CSA core is simulated from its extracted layout and the other blocks
+`.ci/run` on a clean clone of commit 71b9fe6 (20 minutes on 8 cores for the whole of CI). The CSA core is simulated from its extracted layout and the other blocks
 from their schematics. The core's own configuration, `signoff run signoff/csa_core.toml`, passes DRC,
 LVS, extraction and its loop row. The specification's limits are in `signoff/rappel.limits.toml` and
 `signoff/csa_core.limits.toml`, and every unmet row is listed with its reason in `signoff/pending`. The
@@ -47,7 +47,7 @@ ENC includes the kit's flicker noise.
 | Active power (mW) | at most 1.8 at tt | 1.67 | | | met |
 | CSA loop phase margin, rest to 2 pC and in reset (deg) | at least 45 | 70.2 | 53.7 | 54.5 | met |
 | CSA core alone, extracted (deg) | at least 45 | 72.1 | 83.1 | 57.2 | met |
-| Reset loop phase margin, acquiring and in boost (deg) | at least 45 | 47.6 | 42.7 | 54.8 | unmet at slow_cold |
+| Reset loop phase margin, acquiring and in boost (deg) | at least 45 | 58.7 | 53.7 | 59.9 | met |
 | Shaper loops, worst margin (deg) | at least 45 | 66.3 | 65.7 | 69.4 | met |
 | Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | met |
 | Model agreement, sequencer flow rows | | | | | not built |
