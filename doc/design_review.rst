@@ -296,7 +296,8 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
        gate current across a gigaohm collapsed the cascode gate to 11 mV; a strongly-on pfet resistor
        added 777 e- of its own noise.
      - high
-     - A weak-inversion pfet biased from a wide diode at 10 nA, about 2 Gohm, with MIM capacitors.
+     - Two weak-inversion pfets biased from a wide diode at 10 nA, 0.23 to 0.46 Gohm over the corners
+       (scratch ``op`` runs, schematic), with MIM capacitors.
      - ``op`` and ``enc`` at fast_hot (whole run)
    * - D14
      - slow_cold, operating point. nfet_01v8 0.42 x 20 um in series evaluates to NaN at ss near zero
