@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 CORNER ?= tt
 BENCH ?= pulse
 
-.PHONY: all test pytest signoff channel bench plots clean
+.PHONY: all test pytest signoff channel bench plots clean crossed
 PYTHON_DEPS = build/python-deps.stamp
 
 all: sequencer-netlist
@@ -40,6 +40,21 @@ bench: $(PYTHON_DEPS) sequencer-cosim
 channel: $(PYTHON_DEPS)
 	signoff sim signoff/rappel.toml mono --corner $(CORNER)
 	python3 scripts/plot_pulses.py build/signoff/rappel.sim.mono/spec/mono/$(CORNER) doc/figures/pulses_$(CORNER).png
+
+# the shortest bench of each block at the crossings of corners/crossed.toml, outside ci (about an hour
+# of cpu); one ngspice thread per run and JOBS runs at once
+CROSSED_BENCHES = op csa_loop reset_loop shaper_loop pulse sens mono enc
+CROSSED_CORNERS = ss_cold_high ss_hot_low ff_hot_low ff_cold_high ss_passives_low ff_passives_high \
+	sf_cold_low sf_hot_high fs_cold_low fs_hot_high
+JOBS ?= 8
+
+crossed: $(PYTHON_DEPS) layout sequencer-cosim
+	rm -rf build/crossed && mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim corners/crossed.toml $$0 --corner $$1 --samples 0 -j 1 \
+	    --out build/crossed/$$0.$$1 > build/crossed/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	grep -h '^row' build/crossed/*.log | sort > build/crossed/rows.txt
+	@echo "rows in build/crossed/rows.txt"
 
 clean:
 	rm -rf build

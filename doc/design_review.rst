@@ -383,3 +383,27 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
        cells at reltol 1e-4, as the default reads its current 10 to 25 % low. The co-simulated edges
        match the transistor logic within 2 ns.
      - whole run: 10.5 minutes on 8 cores
+   * - D27
+     - The kit's sf corner at 1.62 V and 0 C, CSA in reset. The input sits at 0.96 V, where the
+       pfet_01v8 switch of the reset capacitor barely conducts: 33 deg.
+     - high
+     - The switch is a pfet_01v8_lvt (w 2, l 0.35).
+     - ``signoff/crossed.toml``, row ``csa_stability_crossed`` (``signoff sim``: 68.2 deg)
+   * - D28
+     - The kit's fs corner at 1.98 V and 70 C, and high passives on ff at 1.98 V and 70 C. The input
+       sits 0.22 to 0.28 V under vdd, so the rest is 7.6 and 31.6 mV inside the output's 50 mV ceiling
+       margin, and the CSA loop's point 0.15 V above the rest gives no value.
+     - medium
+     - None yet. The sensitivity, peaking, slope and ENC hold there. Listed in ``signoff/pending``.
+     - ``make crossed`` (``op``, ``csa_loop``)
+   * - D29
+     - High passives on ff at 1.98 V and 70 C. Peaking 1.309 us against 1.3.
+     - low
+     - None. A shorter shaper costs slow_cold its least slope (D30). Listed.
+     - ``make crossed`` (``pulse``)
+   * - D30
+     - Low passives on ss at 1.62 V and 0 C, and the kit's fs at 1.62 V and 0 C. Least slope 0.087 and
+       0.090 mV/fC, from the slow CSA's ballistic deficit at 2 pC under a short shaper.
+     - high
+     - None yet; a faster CSA slew at the slow corners is the way. Listed.
+     - ``make crossed`` (``mono``)
