@@ -387,8 +387,9 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - The kit's sf corner at 1.62 V and 0 C, CSA in reset. The input sits at 0.96 V, where the
        pfet_01v8 switch of the reset capacitor barely conducts: 33 deg.
      - high
-     - The switch is a pfet_01v8_lvt (w 2, l 0.35).
-     - ``signoff/crossed.toml``, row ``csa_stability_crossed`` (``signoff sim``: 68.2 deg)
+     - None yet. An lvt switch gave 68.2 deg but leaked after a 10 pC overload at fast_hot, so the
+       channel had not recovered before the probe (CI on d2cac2c); it was not kept. Listed.
+     - ``make crossed`` (``csa_loop``); ``recovery_overload`` (whole run)
    * - D28
      - The kit's fs corner at 1.98 V and 70 C, and high passives on ff at 1.98 V and 70 C. The input
        sits 0.22 to 0.28 V under vdd, so the rest is 7.6 and 31.6 mV inside the output's 50 mV ceiling

@@ -381,7 +381,7 @@ ABOVE = [
         ring(p("min", 15, 0.5, 60, "dr", "in", "vdd", dummies=True, lvt=True, tap=False), "n", "vdd"),
         p("mrp", 0.42, 0.15, 1, "in", "clearb", "fb"),
         p("mrr", 0.42, 1.5, 1, "in", "rstb", "fb"),
-        p("mcr", 2, 0.35, 1, "in", "rstb", "cr", lvt=True),
+        p("mcr", 1, 0.15, 1, "in", "rstb", "cr"),
         p("mic", 20, 0.5, 20, "fold", "vss", "dr"),
         p("mm1", 20, 1, 2, "o1", "o1", "m1s", lvt=True),
         p("mm2", 20, 1, 2, "o2", "o1", "m2s", lvt=True),

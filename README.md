@@ -60,12 +60,11 @@ measured on a stiff supply, since the supply line's 0.3 ohm forms a path around 
 The locked corners cross process with supply and temperature one way only. `make crossed` runs the
 shortest bench of each block at ten more crossings (`corners/crossed.toml`: slow and fast at the
 other supply and temperature ends, passives against transistors, and the kit's skewed sf and fs), about
-an hour of CPU outside CI. Its results and the fix they led to are in `doc/notes.rst`. The one mended
-case, the CSA loop in reset at the kit's sf corner with 1.62 V and 0 C, is a row of
-`signoff/crossed.toml`, which CI runs. Five crossings miss a row and are listed in `signoff/pending`:
-the output ceiling at fs with 1.98 V and 70 C (7.6 mV) and with high passives (31.6 mV), peaking with
-high passives (1.309 us), and the least slope with low passives (0.087 mV/fC) and at fs with 1.62 V
-and 0 C (0.090 mV/fC).
+an hour of CPU outside CI. Its results are in `doc/notes.rst`. Six crossings miss a row and are listed
+in `signoff/pending`: the CSA loop in reset at sf with 1.62 V and 0 C (33 deg), the output ceiling at
+fs with 1.98 V and 70 C (7.6 mV) and with high passives (31.6 mV), peaking with high passives
+(1.309 us), and the least slope with low passives (0.087 mV/fC) and at fs with 1.62 V and 0 C
+(0.090 mV/fC).
 
 The channel compresses as planned: about 5.5 mV/fC below 20 fC and 0.12 mV/fC at 2 pC at tt.
 
