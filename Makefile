@@ -11,6 +11,8 @@ PYTHON_DEPS = build/python-deps.stamp
 all: sequencer-netlist
 
 include scripts/sequencer.mk
+include flow/flow.mk
+include scripts/datasheet.mk
 -include layout/layout.mk
 
 # python packages of the measurements and plots, installed once per build folder
@@ -39,7 +41,7 @@ bench: $(PYTHON_DEPS) sequencer-cosim
 # the channel at one corner: pulses from 1 fC to 2 pC, printed and plotted
 channel: $(PYTHON_DEPS)
 	signoff sim signoff/rappel.toml mono --corner $(CORNER)
-	python3 scripts/plot_pulses.py build/signoff/rappel.sim.mono/spec/mono/$(CORNER) doc/figures/pulses_$(CORNER).png
+	python3 scripts/plot_pulses.py build/signoff/rappel.sim.mono/spec/mono/$(CORNER) build/figures/channel_$(CORNER).png
 
 # the shortest bench of each block at the crossings of corners/crossed.toml, outside ci (about an hour
 # of cpu); one ngspice thread per run and JOBS runs at once

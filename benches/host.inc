@@ -10,11 +10,12 @@ xhosto ibias_h hb vddh vddh sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40
 vibias ibias_h ibias 0
 
 * detector: leakage set by ileak and held over temperature, capacitance apart
+.param cdet=10p
 vdet det 0 5
 vdetm det detk 0
 ddet in detk ddet
 .model ddet d(is={max(ileak, 1e-21)} n=1 eg=0 xti=0 cjo=0)
-cdet in 0 10p
+cdet in 0 {cdet}
 
 * charge enters through an ammeter
 vq qn in 0

@@ -24,8 +24,9 @@ build/seq/wake_sequencer_tb.vvp: rtl/wake_sequencer.sv tests/sequencer/wake_sequ
 	mkdir -p build/seq
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s wake_sequencer_tb -o $@ $(SEQUENCER_MODELS) $^
 
-sequencer-bench: build/seq/wake_sequencer_tb.vvp
-	vvp -n $<
+# the icarus bench, then the rtl waking the verilog-a channel in ngspice
+sequencer-bench: build/seq/wake_sequencer_tb.vvp build/seq/wake_sequencer_cosim.vvp
+	python3 -m meas.seq
 
 sequencer-test:
 	python3 -m pytest -q tests/test_sequencer.py
