@@ -136,18 +136,22 @@ def shaper_model(time, csa, gain, tau_d, tau_0, q_factor, slew_rate, tau_stage=T
     return np.interp(time, grid, output)
 
 
-def fit_shaper(time, output, drive, large_from):
+def fit_shaper(time, output, drive, large_from, starts=()):
     """Gain and poles of the shaper from small csa waveforms, then its slew rate from a full-scale one.
 
-    drive is the shaper's input as a deviation from rest; the small waveforms come before large_from and
-    the full-scale one after it.
+    drive is the shaper's input as a deviation from rest; the waveforms that start at 0 and at each of
+    starts come before large_from, and the full-scale one after it. Each weighs by its own peak.
     """
     small = time < large_from
     baseline = np.mean(output[time < 0.9e-6])
     excursion = output - baseline
-    if np.max(np.abs(excursion[small])) < 1e-4:
-        raise MeasurementError("the shaper does not respond to its input step")
-    scale = np.max(np.abs(excursion[small]))
+    scale = np.empty(time.size)
+    for begin, end in zip((0.0,) + tuple(starts), tuple(starts) + (large_from,)):
+        inside = (time >= begin) & (time < end)
+        scale[inside] = np.max(np.abs(excursion[inside]), initial=0.0)
+    scale = scale[small]
+    if np.min(scale) < 1e-4:
+        raise MeasurementError("the shaper does not respond to one of its input waveforms")
 
     # time constants in us, so that every parameter is of order one for the solver
     def residual(values):
@@ -456,7 +460,7 @@ def fit_blocks(directory, header, netlist):
                                                        stop=LARGE_AT + INJECTION + SEGMENT))
     shaped = wrdata.read(directory / "shaper.txt")
     shaper_time = shaped.require_scale("time")
-    shaper = fit_shaper(shaper_time, shaped.real("v(out)"), shaped.real("v(drive)") - rest, LARGE_AT)
+    shaper = fit_shaper(shaper_time, shaped.real("v(out)"), shaped.real("v(drive)") - rest, LARGE_AT, (MIDDLE_AT,))
 
     # model parameters
     tau_rise = rise / 2.2

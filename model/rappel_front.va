@@ -16,9 +16,11 @@ module rappel_front(in, out, ibias, clk, en, ready, vdd, vss);
     parameter integer ready_cycles = 60 from [1:inf);
     parameter real r_ready = 3e3 from (0:inf);
 
-    electrical periods;
+    parameter real tau_follow = 2e-9 from (0:inf);
 
-    real supply, vin_rest, csa_rest, on, rst, clear, boost_on, enabled, count, done;
+    electrical periods, follow;
+
+    real supply, vin_rest, csa_rest, on, rst, clear, boost_on, enabled, count, done, lag_clk;
     real vfb, x, softplus, error, i_m4, i_tail, i_fast, i_sink, shaped, ceiling, a, b, limited;
 
     analog function real after;
@@ -29,10 +31,13 @@ module rappel_front(in, out, ibias, clk, en, ready, vdd, vss);
     endfunction
 
     analog begin
-        // period count: each rising and falling edge adds half, and en low clears it within a few ns
+        // period count: a 2 ns follower of clk lags each edge by tau_follow times the swing, so the
+        // lag's magnitude integrates to half a period per edge; en low clears the count within ns
         enabled = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        I(follow, vss) <+ tau_follow * ddt(V(follow, vss)) + V(follow, vss) - V(clk, vss);
+        lag_clk = V(clk, follow);
         I(periods, vss) <+ 1e-12 * ddt(V(periods, vss));
-        I(periods, vss) <+ -1e-12 * enabled * abs(ddt(V(clk, vss))) / (2 * V(vdd, vss));
+        I(periods, vss) <+ -1e-12 * enabled * (sqrt(lag_clk * lag_clk + 1e-6) - 1e-3) / (2 * tau_follow * max(V(vdd, vss), 0.5));
         I(periods, vss) <+ (1 - enabled) * V(periods, vss) / 100;
         count = V(periods, vss);
 
