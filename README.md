@@ -75,7 +75,7 @@ The channel compresses as planned: about 5.5 mV/fC below 20 fC and 0.12 mV/fC at
 ## Use
 
 ```
-make channel CORNER=tt     # pulses from 0.5 fC to 2 pC at one corner: prints the peaks, plots doc/figures
+make channel CORNER=tt     # pulses from 0.5 fC to 2 pC at one corner: prints the peaks, plots build/figures
 make test                  # the project's test command: unit tests, then signoff run on every configuration
 ```
 
@@ -85,16 +85,22 @@ layout` draws the CSA core into `build/layout/csa_core.gds`. Three benches carry
 `shaper_tb` (the shaper alone: gain, peaking, swing, noise). Both commands install the Python packages
 of `requirements.txt` on first use.
 
+Longer runs stay out of CI and record their results: `make datasheet-figures` (the datasheet's curves
+at tt), `make model-records` (the model over 200 charges and a 10 kHz pulse train) and `make crossed`
+(the crossed corners). `make sequencer-bench` and `make sequencer-flow` run the sequencer's
+testbenches and its OpenROAD flow alone.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine. It judges every row of the
 specification at every corner, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
-means that everything that failed is listed in `signoff/pending`. The project also uses ngspice, Yosys
-(with `read_slang`), Icarus Verilog, KLayout's Python module, Magic, Netgen and the sky130A kit under
-`$PDK_ROOT`; Python measurements use numpy and scipy. The wake-up and power benches run the sequencer's
-RTL in Icarus through ngspice's d_cosim (`make sequencer-cosim`, a prerequisite of `make signoff`), and
-the power-down bench runs its synthesized netlist of kit cells. `.ci/run` installs the Python packages
-and checks that the tools are present.
+means that everything that failed is listed in `signoff/pending`. The project also uses ngspice, OpenVAF,
+Yosys (with `read_slang`), Icarus Verilog, OpenROAD with the OpenROAD-flow-scripts in `$FLOW_HOME`,
+KLayout's Python module, Magic, Netgen and the sky130A kit under `$PDK_ROOT`; Python measurements use
+numpy and scipy, and the plots matplotlib. The wake-up and power benches run the sequencer's RTL in
+Icarus through ngspice's d_cosim (`make sequencer-cosim`, a prerequisite of `make signoff`), and the
+power-down bench runs its synthesized netlist of kit cells. `.ci/run` installs the Python packages and
+checks that the tools are present.
 
 ## Layout of the repository
 
@@ -103,9 +109,12 @@ and checks that the tools are present.
 | `analog/` | one SPICE subcircuit per block; `front.spice` and `channel.spice` are the levels above |
 | `layout/` | the klayout.db script that draws the CSA core, and its PNG |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `benches/` | one ngspice deck per specification row, with shared host fixtures (`host.inc`, `acquire.inc`, `logic.inc`, `cosim.inc`, `held.inc`) |
-| `meas/` | measurements run after each bench (peaks, settling, supply, phase margin, ENC, C-V) |
-| `scripts/` | sequencer synthesis and plotting |
+| `model/` | the Verilog-A model of the channel (`rappel_front.va` with the macro's pins, `rappel_channel.va` driven by the sequencer) |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script that reads violations and slack |
+| `corners/` | the configuration of the crossed corners, run outside CI |
+| `benches/` | one ngspice deck per specification row, with shared host fixtures (`host.inc`, `acquire.inc`, `logic.inc`, `cosim.inc`, `sequencer.inc`, `held.inc`), and the sequencer's testbench around the model (`seq_model.sp`) |
+| `meas/` | measurements run after each bench (peaks, settling, supply, phase margin, ENC, C-V), the model's fit and agreement (`agree.py`) and the sequencer's testbenches (`seq.py`) |
+| `scripts/` | sequencer synthesis, the datasheet's figures and table, the model's long records |
 | `signoff/` | the channel's and the core's configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements and the sequencer; test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table, figures |
+| `doc/` | the datasheet, design notes, the design review table, figures |
