@@ -408,3 +408,44 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - high
      - None yet; a faster CSA slew at the slow corners is the way. Listed.
      - ``make crossed`` (``mono``)
+   * - D31
+     - Model, fast_hot, 2 to 126 fC. A shaper of real poles fitted to a step left the model 4 to 8 %
+       low against the transistors.
+     - medium
+     - Two second-order sections, fitted on the CSA's own waveforms, each weighed by its peak.
+     - ``agree`` at every corner (row ``model_agreement``)
+   * - D32
+     - Model, 63 fC to 2 pC. An instant discharge pair and a CSA slewing at its steepest rate put the
+       model 14 to 16 % low.
+     - medium
+     - Discharge threshold and CSA slew fitted from the CSA's 63 fC and 2 pC records, with a 1 us lag
+       on the Krummenacher's currents.
+     - ``agree`` at every corner
+   * - D33
+     - Model in power-down. A division by the supply at the first Newton step gave no operating point,
+       and the bias pin floated to kilovolts under the host's current.
+     - medium
+     - The supply held above 0.5 V in the division, a clock follower for the period count, a fixed load
+       on the bias pin.
+     - ``seq`` (the model testbench starts in power-down); ``make model-records``
+   * - D34
+     - Sequencer testbench. ngspice waits forever if d_cosim cannot open its Icarus image.
+     - low
+     - ``meas/seq.py`` checks for the image first and fails.
+     - ``tests/test_seq.py``
+   * - D35
+     - Sequencer, a count slip. Ready raised from the clear phase's count comes 4 us early.
+     - high
+     - Planted as ``tests/faults/sequencer_ready_count.patch``; both testbenches catch it.
+     - ``[[fault]]`` on ``sequencer_bench``
+   * - D36
+     - Shaper, a drawing slip. The second stage's feedback MIM at its input MIM's size drops the band
+       gain and lengthens the peaking to 1.466 us at slow_cold; the model's fit follows it.
+     - high
+     - Planted as ``tests/faults/shaper_feedback_mim_size.patch``.
+     - ``[[fault]]`` on ``peaking``; ``agree`` on a patched copy (scratch)
+   * - D37
+     - Sequencer flow, slow corner. The stock flow buffers ports with the kit's delay buffer.
+     - low
+     - ``BUFFER_PORTS_ARGS`` names buf_2.
+     - ``flow`` (rows ``flow_violations``, ``slack_slow``, ``slack_fast``)

@@ -7,7 +7,9 @@ from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
-SOURCES = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted", "": "as printed"}
+SOURCES = {"schematic": "CSA core extracted, other blocks schematic", "layout": "extracted",
+           "configured": "as printed by a command"}
+FIGURE_SOURCES = {"agree": "model against transistors", "seq": "RTL", "flow": "routed netlist"}
 
 
 def limits(paths):
@@ -43,7 +45,7 @@ def table(values_path, rows, pending):
                 raise SystemExit(f"{values_path}: unreadable value in {record}")
             corner = record["where"].split()[0]
             measured[record["row"]][corner].append(value)
-            netlists[record["row"]].add(SOURCES.get(record.get("netlist", ""), record.get("netlist", "")))
+            netlists[record["row"]].add(SOURCES.get(record["netlist"], record["netlist"]))
 
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Unit"]
     lines += [f"     - {corner}" for corner in CORNERS] + ["     - Source, state"]
@@ -52,7 +54,7 @@ def table(values_path, rows, pending):
         cells = [span(measured[name][corner]) if measured[name][corner] else "" for corner in CORNERS]
         if not any(cells):
             state = "open, no value"
-        source = ", ".join(sorted(netlists[name])) or "none"
+        source = FIGURE_SOURCES.get(row["figure"].split(".")[0]) or ", ".join(sorted(netlists[name])) or "none"
         lines += [f"   * - {row['about'][0].upper()}{row['about'][1:]}", f"     - {limit_text(row)}",
                   f"     - {row.get('unit', '')}"]
         lines += [f"     - {cell}" for cell in cells] + [f"     - {source}; {state}"]
