@@ -128,7 +128,7 @@ Characteristics
 ---------------
 
 The table holds every row of the specification and the project's own rows at each corner, from
-CI's whole sign-off run on commit COMMIT (``signoff run signoff/rappel.toml`` and
+CI's whole sign-off run on commit ca83623 (``signoff run signoff/rappel.toml`` and
 ``signoff run signoff/csa_core.toml``). In the channel's rows the CSA core is simulated from its
 extracted layout and the other blocks from their schematics; "schematic" in the source column is
 signoff's word for such a run. Sensitivity is given over 1 to 20 fC and over the leakage points, ENC
@@ -137,8 +137,8 @@ for the acquiring channel only.
 
 .. include:: datasheet_table.rst
 
-The CSA core alone, extracted, keeps PHASE_CORE degrees of phase margin (``core_stability``) and
-covers CORE_AREA um2.
+The CSA core alone, extracted, keeps 72.1, 83.1 and 57.2 degrees of phase margin at tt, slow_cold and
+fast_hot (``core_stability``) and covers 53,405 um2.
 
 Curves
 ------
@@ -208,13 +208,21 @@ capacitor's C-V, the CSA's response to 2 fC, 63 fC and 2 pC, and the shaper driv
 waveforms. It then runs the model and the transistor channel at twelve charges from 1 fC to 2 pC and
 prints the worst difference over the larger of 5 % and 1 mV.
 
-.. list-table:: Model against transistors, CI's run on COMMIT
+.. list-table:: Model against transistors, CI's run on ca83623
    :header-rows: 1
 
    * - Corner
      - Worst ratio
      - At
-AGREE_ROWS
+   * - tt
+     - 0.841
+     - 1 pC, model 4.2 % low
+   * - slow_cold
+     - 0.825
+     - 1 pC, model 4.1 % low
+   * - fast_hot
+     - 0.859
+     - 1 pC, model 4.3 % low
 
 ``make model-records`` runs the model, with the parameters that ``agree`` fitted at tt in the same make
 run, over 200 charges and a 10 kHz pulse train; neither is run in CI. On commit 0995d2f the model's peak rises monotonically over the 200 charges from

@@ -21,41 +21,16 @@ gates feeds every block, and a small sequencer wakes the channel from power-down
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/rappel.toml`, made by
-`.ci/run` on a clean clone of commit 71b9fe6 (20 minutes on 8 cores for the whole of CI). The CSA core is simulated from its extracted layout and the other blocks
-from their schematics. The core's own configuration, `signoff run signoff/csa_core.toml`, passes DRC,
-LVS, extraction and its loop row. The specification's limits are in `signoff/rappel.limits.toml` and
-`signoff/csa_core.limits.toml`, and every unmet row is listed with its reason in `signoff/pending`. The
-ENC includes the kit's flicker noise.
-
-| Row | Limit | tt | slow_cold | fast_hot | State |
-|---|---|---|---|---|---|
-| ENC, 10 pF, 1 nA, 0 and 70 C (e- rms) | at most 350 | 257 / 286 | 254 / 277 | 267 / 303 | met |
-| Sensitivity, 1 to 20 fC, 0 and 50 nA (mV/fC) | 4 to 8 | 5.34 to 5.82 | 5.78 to 6.22 | 4.52 to 4.91 | met |
-| Sensitivity under mismatch, 30 samples (mV/fC) | 4 to 8 | 5.15 to 6.07 | | | met |
-| Sensitivity at 75 nA, project row (mV/fC) | 4 to 8 | 5.62 to 5.82 | 5.99 to 6.23 | 4.86 to 4.91 | met |
-| Least slope, 0.5 fC to 2 pC (mV/fC) | at least 0.1 | 0.120 | 0.101 | 0.123 | met |
-| Peaking time, 10 fC (us) | 0.9 to 1.1 at tt, 0.7 to 1.3 | 1.050 | 1.224 | 0.907 | met |
-| Recovery after 2 pC at 50 nA (us) | at most 500 | 63 | 82 | 62 | met |
-| Recovery at 0 and 1 nA, project row (us) | at most 500 | 80 / 89 | 105 / 104 | 59 / 60 | met |
-| Recovery after 10 pC at 0, 1 and 50 nA, project row (us) | at most 500 | 212 / 228 / 314 | 266 / 263 / 365 | 166 / 169 / 288 | met |
-| Wake-up at 1 nA (us) | at most 20 | 18.15 | 18.15 | 18.15 | met |
-| Wake-up at 0 and 50 nA, project row (us) | at most 20 | 18.15 / 18.15 | no value / no value | 18.15 / 18.15 | unmet at slow_cold |
-| Wake-up from an empty slow node, project rows (us) | at most 20 | 18.15 at 0 nA only | no value | 18.15 at 0 nA only | unmet |
-| Input window, least margin, project row (mV) | at least 50 | 106 | 59 | 63 | met |
-| Power-down current (uA) | at most 2 at fast_hot | | | 0.41 | met |
-| Active power (mW) | at most 1.8 at tt | 1.67 | | | met |
-| CSA loop phase margin, rest to 2 pC and in reset (deg) | at least 45 | 70.2 | 53.7 | 54.5 | met |
-| CSA core alone, extracted (deg) | at least 45 | 72.1 | 83.1 | 57.2 | met |
-| Reset loop phase margin, acquiring and in boost (deg) | at least 45 | 58.7 | 53.7 | 59.9 | met |
-| Shaper loops, worst margin (deg) | at least 45 | 66.3 | 65.7 | 69.4 | met |
-| Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | met |
-| Model agreement, sequencer flow rows | | | | | not built |
-
-A wake-up "no value" means the measurement refused the run: the baseline settled after `ready`, or a
-10 fC probe after `ready` did not convert within 5 % of an acquiring copy's peak. The reset loop is
-measured on a stiff supply, since the supply line's 0.3 ohm forms a path around its break
-(`doc/notes.rst`).
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), holds every row of the specification at every
+corner with its limit, its source and the run that made it, the main curves, the Verilog-A model and
+its agreement with the transistors, the sequencer's testbenches and flow, and the open rows. Its table
+comes from CI's whole sign-off run on commit ca83623, in which the CSA core is simulated from its
+extracted layout and the other blocks from their schematics. In that run the channel reads 5.8 mV/fC
+at tt below 20 fC and 0.12 mV/fC at 2 pC, with ENC of 254 to 304 e- rms, a peaking
+time of 1.05 us, wake-up in 18.15 us at 1 nA, 1.67 mW active and 0.41 uA in power-down; the model agrees
+with the transistors within 0.86 of its tolerance at every corner. The core's own configuration,
+`signoff run signoff/csa_core.toml`, passes DRC, LVS, extraction and its loop row. Every unmet row is
+listed with its reason in `signoff/pending`.
 
 The locked corners cross process with supply and temperature one way only. `make crossed` runs the
 shortest bench of each block at ten more crossings (`corners/crossed.toml`: slow and fast at the
@@ -66,9 +41,7 @@ fs with 1.98 V and 70 C (7.6 mV) and with high passives (31.6 mV), peaking with 
 (1.309 us), and the least slope with low passives (0.087 mV/fC) and at fs with 1.62 V and 0 C
 (0.090 mV/fC).
 
-The channel compresses as planned: about 5.5 mV/fC below 20 fC and 0.12 mV/fC at 2 pC at tt.
-
-![Shaper pulses and transfer at tt](doc/figures/pulses_tt.png)
+![Shaper peak against charge at tt, transistors and model](doc/figures/transfer_tt.png)
 
 ![The drawn CSA core](doc/figures/csa_core_layout.png)
 
