@@ -130,8 +130,7 @@ Characteristics
 The table holds every row of the specification and the project's own rows at each corner, from
 CI's whole sign-off run on commit ca83623 (``signoff run signoff/rappel.toml`` and
 ``signoff run signoff/csa_core.toml``). In the channel's rows the CSA core is simulated from its
-extracted layout and the other blocks from their schematics; "schematic" in the source column is
-signoff's word for such a run. Sensitivity is given over 1 to 20 fC and over the leakage points, ENC
+extracted layout and the other blocks from their schematics. Sensitivity is given over 1 to 20 fC and over the leakage points, ENC
 at 0 and 70 C. The noise of the clocked circuit is an estimate from ``.noise``, which ngspice gives
 for the acquiring channel only.
 
