@@ -21,6 +21,12 @@ RAMP_RATE = 1e3
 C_OUT = 25e-12
 TAU_STAGE = 10e-9
 DISCHARGE_SLOPE = 36e-3
+
+# the krummenacher's design values that the fit keeps, as in the model, and the benches' leakage
+V_LIN = 40e-3
+K_TAIL = 2
+N_K = 40
+LEAKAGE = 1e-9
 MIDDLE_AT = 8e-6
 LARGE_AT = 17e-6
 SEGMENT = 3.5e-6
@@ -317,21 +323,28 @@ CHANNEL_DECK = """agree channel: shaper peak of the transistor channel
 .control
 set wr_singlescale
 set wr_vecnames
-op
-foreach qv {charges}
-  alterparam q = $qv
-  reset
-  tran 5n 7u
-  wrdata channel_{{$qv}}.txt v(out) i(vq)
-  destroy all
-end
+{loop}
 .endc
 .end
 """
 
 MODEL_DECK = """agree model: shaper peak of the verilog-a channel
 .param vdd={vdd} ileak=1n q=1f t0={t0}
-vsupply vdds 0 {{vdd}}
+{channel}
+.options reltol=1e-5
+.control
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+{loop}
+.endc
+.end
+"""
+
+
+def model_channel(model, source):
+    """The Verilog-A channel held in acquisition, with the host's supply, bias, detector and load."""
+    return f"""vsupply vdds 0 {{vdd}}
 rsupply vdds vdd 0.3
 ibias 0 ibias 10u
 vbias bias_on 0 {{vdd}}
@@ -339,29 +352,26 @@ vrst csa_rst 0 0
 vclear csa_clear 0 0
 vboost boost 0 0
 nchannel in out ibias bias_on csa_rst csa_clear boost vdd 0 channel
-.model channel rappel_channel {parameters}
+{model}
 idet 0 in {{ileak}}
 cdet in 0 10p
 cwin in 0 30f
 vq qn in 0
-iq 0 qn pwl(0 0 {{t0}} 0 {{t0+5n}} {{q/15n}} {{t0+15n}} {{q/15n}} {{t0+20n}} 0)
-cout out 0 2p
-.options reltol=1e-5
-.control
-pre_osdi {osdi}
-set wr_singlescale
-set wr_vecnames
-op
-foreach qv {charges}
+iq 0 qn pwl({source})
+cout out 0 2p"""
+
+
+def charge_loop(charges, prefix):
+    """Control lines that run one 7 us transient per charge and write prefix_<charge>.txt."""
+    listed = " ".join(f"{charge:.4g}" for charge in charges)
+    return f"""op
+foreach qv {listed}
   alterparam q = $qv
   reset
   tran 5n 7u
-  wrdata model_{{$qv}}.txt v(out) i(vq)
+  wrdata {prefix}_{{$qv}}.txt v(out) i(vq)
   destroy all
-end
-.endc
-.end
-"""
+end"""
 
 
 def simulate(directory, name, text):
@@ -370,7 +380,7 @@ def simulate(directory, name, text):
     with open(directory / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
     output = (directory / f"{name}.log").read_text()
-    if result.returncode != 0 or "error" in output.lower().replace("reltol", ""):
+    if result.returncode != 0 or "error" in output.lower():
         raise MeasurementError(f"ngspice failed on {deck} (see {name}.log)")
     return output
 
@@ -389,10 +399,6 @@ def tagged(output, tag, count):
     raise MeasurementError(f"no line starts with {tag}")
 
 
-def charge_list():
-    return " ".join(f"{charge:.4g}" for charge in CHARGES)
-
-
 def fit_blocks(directory, header, netlist):
     channel = CHANNEL.format(header=header, netlist=netlist, root=ROOT, t0=INJECTION)
 
@@ -403,7 +409,7 @@ def fit_blocks(directory, header, netlist):
     small = wrdata.read(directory / "csa_small.txt")
     time = small.require_scale("time")
     csa = small.real("v(xdut.csa_out)")
-    height, lowest, tau_k = excursion(time, csa, INJECTION, rest)
+    height, _, tau_k = excursion(time, csa, INJECTION, rest)
     if height >= 0:
         raise MeasurementError("the csa output rises after a positive charge")
     c_rest = SMALL_CHARGE / -height
@@ -411,12 +417,14 @@ def fit_blocks(directory, header, netlist):
     large = wrdata.read(directory / "csa_large.txt")
     large_time = large.require_scale("time")
     large_csa = large.real("v(xdut.csa_out)")
-    lowest_large, _, _ = return_rate(large_time, large_csa, INJECTION)
+    lowest_large, level, slope = return_rate(large_time, large_csa, INJECTION)
     slew = 0.8 * (rest - lowest_large) / fall_time(large_time, large_csa, INJECTION, lowest_large)
+    middle = wrdata.read(directory / "csa_middle.txt")
+    middle_time = middle.require_scale("time")
+    middle_csa = middle.real("v(xdut.csa_out)")
 
     # capacitor
-    cv_output = simulate(directory, "cv", CV_DECK.format(header=header, vin=vin))
-    del cv_output
+    simulate(directory, "cv", CV_DECK.format(header=header, vin=vin))
     cv = wrdata.read(directory / "cv.txt")
     cv_time = cv.require_scale("time")
     ramp = cv.real("v(ramp)")
@@ -435,19 +443,14 @@ def fit_blocks(directory, header, netlist):
     def feedback(vgs):
         return cf0 + curve["c_inv"] / (1 + np.exp(-(vgs - curve["v_k"]) / curve["s_k"]))
 
-    _, level, slope = return_rate(large_time, large_csa, INJECTION)
     i_dis = feedback(vin - level) * slope
-    middle = wrdata.read(directory / "csa_middle.txt")
-    _, level_middle, slope_middle = return_rate(middle.require_scale("time"), middle.real("v(xdut.csa_out)"),
-                                                INJECTION)
+    _, level_middle, slope_middle = return_rate(middle_time, middle_csa, INJECTION)
     if i_dis <= 0 or slope_middle <= 0:
         raise MeasurementError("the csa output does not return after a charge")
     v_dis = discharge_threshold(rest - level_middle, feedback(vin - level_middle) * slope_middle, i_dis)
 
     # shaper: the csa's own small and middle waveforms, each cut after its peak and ramped slowly back
     # to rest, then its full-scale one
-    middle_time = middle.require_scale("time")
-    middle_csa = middle.real("v(xdut.csa_out)")
     segments = [(time, csa, 0.0), (middle_time, middle_csa, MIDDLE_AT),
                 (large_time, large_csa, LARGE_AT)]
     pairs = []
@@ -465,12 +468,13 @@ def fit_blocks(directory, header, netlist):
     # model parameters
     tau_rise = rise / 2.2
     gm = C_OUT * (DETECTOR + c_gb + c_rest) / (tau_rise * c_rest)
-    v_lin = 40e-3
-    i_tail = c_rest * v_lin / tau_k
+    i_tail = c_rest * V_LIN / tau_k
+    i_m4 = LEAKAGE / (N_K + 1)
     parameters = {
         "vsg_in": supply - vin, "vgs_rest": vin - rest, "c_gb": c_gb, "gm": gm, "i_max": slew * C_OUT,
         "c_out": C_OUT, "cf0": cf0, "c_inv": curve["c_inv"], "v_k": curve["v_k"], "s_k": curve["s_k"],
-        "i_k0": max(i_tail - 2 * 1e-9 / 41, 1e-12), "v_lin": v_lin, "i_dis": i_dis, "v_dis": v_dis, "gain": shaper["gain"],
+        "i_k0": max(i_tail - K_TAIL * i_m4, 1e-12), "v_lin": V_LIN, "i_dis": i_dis, "v_dis": v_dis,
+        "gain": shaper["gain"],
         "tau_d": shaper["tau_d"], "tau_0": shaper["tau_0"], "q_factor": shaper["q_factor"],
         "slew_rate": shaper["slew_rate"],
         "base_frac": shaper["baseline"] / supply,
@@ -485,7 +489,7 @@ def fit_blocks(directory, header, netlist):
         ("shaper_slew_v_us", shaper["slew_rate"] * 1e-6),
         ("shaper_fit_rms_pct", shaper["shaper_rms"] * 100),
     ]
-    return parameters, supply, channel, figures
+    return parameters, channel, figures
 
 
 def compile_model(directory):
@@ -499,12 +503,14 @@ def compile_model(directory):
 
 def agree(directory, header, netlist, supply):
     osdi = compile_model(directory)
-    parameters, _, channel, figures = fit_blocks(directory, header, netlist)
+    parameters, channel, figures = fit_blocks(directory, header, netlist)
 
-    simulate(directory, "channel", CHANNEL_DECK.format(channel=channel, charges=charge_list()))
-    text = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-    simulate(directory, "model", MODEL_DECK.format(vdd=supply, t0=INJECTION, parameters=text, osdi=osdi,
-                                                   charges=charge_list()))
+    simulate(directory, "channel", CHANNEL_DECK.format(channel=channel, loop=charge_loop(CHARGES, "channel")))
+    modelled = model_channel(".model channel rappel_channel " + " ".join(f"{name}={value:.6g}"
+                                                                      for name, value in parameters.items()),
+                          "0 0 {t0} 0 {t0+5n} {q/15n} {t0+15n} {q/15n} {t0+20n} 0")
+    simulate(directory, "model", MODEL_DECK.format(vdd=supply, t0=INJECTION, channel=modelled, osdi=osdi,
+                                                   loop=charge_loop(CHARGES, "model")))
 
     model, transistors = matched_peaks(peaks_by_charge(directory, "model_*.txt"),
                                        peaks_by_charge(directory, "channel_*.txt"))

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import MeasurementError, cli, wrdata  # noqa: E402
-from meas.agree import simulate  # noqa: E402
+from meas.agree import charge_loop, model_channel, simulate  # noqa: E402
 from meas.waveform import pulses_of  # noqa: E402
 
 FEMTO = 1e-15
@@ -27,21 +27,7 @@ SHOWN = 3
 
 DECK = """model {name}: the verilog-a channel with the parameters fitted by agree
 .param vdd={vdd} ileak=1n q=1f qa=1f qb=1f t0=1u
-vsupply vdds 0 {{vdd}}
-rsupply vdds vdd 0.3
-ibias 0 ibias 10u
-vbias bias_on 0 {{vdd}}
-vrst csa_rst 0 0
-vclear csa_clear 0 0
-vboost boost 0 0
-nchannel in out ibias bias_on csa_rst csa_clear boost vdd 0 channel
-{model}
-idet 0 in {{ileak}}
-cdet in 0 10p
-cwin in 0 30f
-vq qn in 0
-iq 0 qn pwl({source})
-cout out 0 2p
+{channel}
 * neighbouring charges differ by 4 %, which the default reltol's error would show in their slope
 .option reltol=1e-5
 .control
@@ -53,15 +39,6 @@ set wr_vecnames
 .endc
 .end
 """
-
-TRANSFER = """op
-foreach qv {charges}
-  alterparam q = $qv
-  reset
-  tran 5n 7u
-  wrdata transfer/pulse_{{$qv}}.txt v(out) i(vq)
-  destroy all
-end"""
 
 TRAIN = """alterparam qa = {first}
 alterparam qb = {second}
@@ -95,10 +72,9 @@ def run_transfer(folder, model, vdd, osdi):
     (folder / "transfer").mkdir(exist_ok=True)
     for stale in (folder / "transfer").glob("pulse_*.txt"):
         stale.unlink()
-    charges = " ".join(f"{charge:.4g}" for charge in CHARGES)
-    simulate(folder, "transfer", DECK.format(name="transfer", vdd=vdd, model=model, osdi=osdi,
-                                             source="0 0 " + pulse_source(1e-6, "q"),
-                                             analyses=TRANSFER.format(charges=charges)))
+    simulate(folder, "transfer", DECK.format(name="transfer", vdd=vdd, osdi=osdi,
+                                             channel=model_channel(model, "0 0 " + pulse_source(1e-6, "q")),
+                                             analyses=charge_loop(CHARGES, "transfer/pulse")))
     pulses = [pulse for path in cli.matching_files(folder / "transfer", "pulse_*.txt")
               for pulse in pulses_of(wrdata.read(path))]
     if len(pulses) != CHARGES.size:
@@ -114,8 +90,8 @@ def run_trains(folder, model, vdd, osdi):
     stop = starts[-1] + TRAIN_PERIOD - TRAIN_START
     analyses = "\n".join(TRAIN.format(name=name, first=first, second=second, stop=f"{stop * 1e6:.3f}u")
                          for name, (first, second) in TRAINS.items())
-    simulate(folder, "train", DECK.format(name="train", vdd=vdd, model=model, osdi=osdi,
-                                          source=source, analyses=analyses))
+    simulate(folder, "train", DECK.format(name="train", vdd=vdd, osdi=osdi, channel=model_channel(model, source),
+                                          analyses=analyses))
     trains = {}
     for name in TRAINS:
         record = wrdata.read(folder / f"train_{name}.txt")
