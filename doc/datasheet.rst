@@ -4,12 +4,13 @@ rappel-front datasheet
 rappel-front is a one-channel charge readout for SKY130, delivered as a hard macro for a handheld
 intraoperative radiation probe. It reads a 10 pF silicon diode from 0.5 fC to 2 pC in one range and
 draws 1.67 mW while acquiring. Between bursts it powers down to under half a microampere and wakes to
-a settled baseline in 18.15 us.
+a settled baseline in 18.15 us (CI's sign-off run on commit ca83623, CSA core extracted, other blocks
+schematic).
 
 The range comes from dynamic signal compression. The charge-sensitive amplifier (CSA) integrates onto
 an nfet_01v8 used as a MOS capacitor in parallel with a small MIM. A small charge leaves the capacitor's
 channel depleted, so the feedback capacitance is near 0.15 pF and the gain is about 5.8 mV/fC at the
-shaper's peak. A large charge raises the capacitor's gate-source voltage until the channel inverts, and
+shaper's peak at tt (``mono`` in ``make datasheet-figures`` on 0995d2f, CSA core extracted). A large charge raises the capacitor's gate-source voltage until the channel inverts, and
 the feedback capacitance grows towards 9 pF, so the gain falls roughly logarithmically to 0.12 mV/fC at
 2 pC. A Krummenacher transconductor resets the CSA continuously, sets its rest point and so the onset of
 compression, and sinks up to 50 nA of detector leakage. A CR-(RC)2 shaper with a 1 us peaking time
@@ -94,7 +95,8 @@ Charge entering ``in`` pulls ``csa_out`` down from its rest. The shaper differen
 integrates it twice, so ``out`` rises to a peak about 1 us after the charge and returns to its baseline.
 The Krummenacher then removes the charge from the feedback capacitor over some tens of microseconds,
 and a discharge pair joins it once ``csa_out`` is several hundred millivolts from rest, so the channel is
-ready for the next hit 60 to 110 us after 2 pC and 170 to 370 us after 10 pC.
+ready for the next hit 59 to 105 us after 2 pC and 166 to 365 us after 10 pC over the corners and
+leakages (CI's run on ca83623, CSA core extracted).
 
 While ``en`` is low the sequencer holds ``bias_on`` and ``boost`` low and ``csa_rst`` and ``csa_clear``
 high. Every bias line is off and the Krummenacher's slow node keeps, on its capacitor, the leakage
@@ -136,7 +138,7 @@ for the acquiring channel only.
 
 .. include:: datasheet_table.rst
 
-The CSA core alone, extracted, keeps 72.1, 83.1 and 57.2 degrees of phase margin at tt, slow_cold and
+In the same CI run the CSA core alone, extracted, keeps 72.1, 83.1 and 57.2 degrees of phase margin at tt, slow_cold and
 fast_hot (``core_stability``) and covers 53,405 um2.
 
 Curves
@@ -179,11 +181,12 @@ Hold and wake-up from an empty slow node
 ----------------------------------------
 
 Over a 1 s power-down at fast_hot and 50 nA the held slow node droops 0.99 mV from 0.340 V (``hold``,
-schematic, gmin lowered to 1e-15 S), about 2.5 % of the leakage setting. The boost OTA makes that up
+``signoff sim`` at fast_hot on 6027c90, CSA core extracted, other blocks schematic, gmin lowered to
+1e-15 S). The boost OTA makes that up
 while it runs. A wake-up after a longer power-down, or from an empty node at first power-up, needs the
 boost to bring the node to the present leakage. It does so at 0 nA, where the channel wakes in 18.15 us
-at tt and fast_hot, but not at 1 and 50 nA, where a 10 fC probe after ``ready`` reads 13 to 81 % low;
-these rows are open (below).
+at tt and fast_hot, but not at 1 and 50 nA, where a 10 fC probe after ``ready`` reads 13 to 81 % low (CI's run on
+ca83623, CSA core extracted); these rows are open (below).
 
 Verilog-A model
 ---------------
@@ -229,8 +232,9 @@ run, over 200 charges and a 10 kHz pulse train; neither is run in CI. On commit 
 20 fC pulses at 10 kHz shifts the baseline by at most 0.63 mV and moves the peaks by -1.0 % to +0.3 %;
 2 pC and 2 fC in turn shift it by less than 0.1 mV and move the peaks by at most 0.2 %. The script
 flagged no failure. Under the planted shaper fault (``tests/faults/shaper_feedback_mim_size.patch``) the
-fit follows the circuit: ``agree`` at tt on a patched copy gave a differentiator of 580 ns against
-328 ns and still agreed (worst ratio 0.96), while the peaking row fails at slow_cold (1.466 us).
+fit follows the circuit: ``agree`` at tt on a patched copy of 0995d2f (scratch, CSA core extracted)
+gave a differentiator of 580 ns against 328 ns and still agreed (worst ratio 0.96), while the peaking
+row failed at slow_cold (1.466 us, ``pulse`` on the same copy).
 
 .. figure:: figures/model_transfer.png
 
@@ -255,7 +259,8 @@ a 5 % derate. SEQ_0995d2f
 Open rows
 ---------
 
-The rows below are not met and stay in ``signoff/pending`` with these figures.
+The rows below are not met and stay in ``signoff/pending`` with these figures, from CI's run on
+ca83623 (CSA core extracted, other blocks schematic) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +280,7 @@ The rows below are not met and stay in ``signoff/pending`` with these figures.
    * - Wake-up from an empty slow node, 0 and 50 nA
      - 18.15 us at 0 nA at tt and fast_hot; 20.2 us at slow_cold; probe 75 to 81 % low at 50 nA
      - As above
-   * - Crossed corners (not rows, ``make crossed``)
+   * - Crossed corners (not rows, ``make crossed`` on 3e4d94b, CSA core extracted)
      - CSA loop in reset 33.0 deg at sf, 1.62 V, 0 C; output ceiling 7.6 mV at fs, 1.98 V, 70 C and
        31.6 mV with high passives; peaking 1.309 us with high passives; least slope 0.087 and
        0.090 mV/fC with low passives and at fs, 1.62 V, 0 C

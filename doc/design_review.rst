@@ -389,63 +389,67 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - high
      - None yet. An lvt switch gave 68.2 deg but leaked after a 10 pC overload at fast_hot, so the
        channel had not recovered before the probe (CI on d2cac2c); it was not kept. Listed.
-     - ``make crossed`` (``csa_loop``); ``recovery_overload`` (whole run)
+     - ``make crossed`` (``csa_loop`` on 3e4d94b: 33 deg, listed); ``recovery_overload`` (CI on d2cac2c
+       failed with the lvt switch; CI on ca83623 met with the plain one)
    * - D28
      - The kit's fs corner at 1.98 V and 70 C, and high passives on ff at 1.98 V and 70 C. The input
        sits 0.22 to 0.28 V under vdd, so the rest is 7.6 and 31.6 mV inside the output's 50 mV ceiling
        margin, and the CSA loop's point 0.15 V above the rest gives no value.
      - medium
      - None yet. The sensitivity, peaking, slope and ENC hold there. Listed in ``signoff/pending``.
-     - ``make crossed`` (``op``, ``csa_loop``)
+     - ``make crossed`` (``op`` and ``csa_loop`` on 3e4d94b, run; listed, not a CI row)
    * - D29
      - High passives on ff at 1.98 V and 70 C. Peaking 1.309 us against 1.3.
      - low
      - None. A shorter shaper costs slow_cold its least slope (D30). Listed.
-     - ``make crossed`` (``pulse``)
+     - ``make crossed`` (``pulse`` on 3e4d94b, run; listed, not a CI row)
    * - D30
      - Low passives on ss at 1.62 V and 0 C, and the kit's fs at 1.62 V and 0 C. Least slope 0.087 and
        0.090 mV/fC, from the slow CSA's ballistic deficit at 2 pC under a short shaper.
      - high
      - None yet; a faster CSA slew at the slow corners is the way. Listed.
-     - ``make crossed`` (``mono``)
+     - ``make crossed`` (``mono`` on 3e4d94b, run; listed, not a CI row)
    * - D31
      - Model, fast_hot, 2 to 126 fC. A shaper of real poles fitted to a step left the model 4 to 8 %
        low against the transistors.
      - medium
      - Two second-order sections, fitted on the CSA's own waveforms, each weighed by its peak.
-     - ``agree`` at every corner (row ``model_agreement``)
+     - ``agree`` at every corner, row ``model_agreement`` (CI on ca83623: worst ratio 0.83 to 0.86, met)
    * - D32
      - Model, 63 fC to 2 pC. An instant discharge pair and a CSA slewing at its steepest rate put the
        model 14 to 16 % low.
      - medium
      - Discharge threshold and CSA slew fitted from the CSA's 63 fC and 2 pC records, with a 1 us lag
        on the Krummenacher's currents.
-     - ``agree`` at every corner
+     - ``agree`` at every corner (CI on ca83623, met)
    * - D33
      - Model in power-down. A division by the supply at the first Newton step gave no operating point,
        and the bias pin floated to kilovolts under the host's current.
      - medium
      - The supply held above 0.5 V in the division, a clock follower for the period count, a fixed load
        on the bias pin.
-     - ``seq`` (the model testbench starts in power-down); ``make model-records``
+     - ``seq``, whose model testbench starts in power-down (CI on ca83623: 0 failures); ``make
+       model-records`` on 0995d2f (run, no failure)
    * - D34
      - Sequencer testbench. ngspice waits forever if d_cosim cannot open its Icarus image.
      - low
      - ``meas/seq.py`` checks for the image first and fails.
-     - ``tests/test_seq.py``
+     - Checked by hand when written (a missing image makes ``meas.seq`` exit non-zero); no unit test yet
    * - D35
      - Sequencer, a count slip. Ready raised from the clear phase's count comes 4 us early.
      - high
      - Planted as ``tests/faults/sequencer_ready_count.patch``; both testbenches catch it.
-     - ``[[fault]]`` on ``sequencer_bench``
+     - ``[[fault]]`` on ``sequencer_bench`` (CI on ca83623: caught)
    * - D36
      - Shaper, a drawing slip. The second stage's feedback MIM at its input MIM's size drops the band
        gain and lengthens the peaking to 1.466 us at slow_cold; the model's fit follows it.
      - high
      - Planted as ``tests/faults/shaper_feedback_mim_size.patch``.
-     - ``[[fault]]`` on ``peaking``; ``agree`` on a patched copy (scratch)
+     - ``[[fault]]`` on ``peaking`` (CI on ca83623: caught); ``agree`` on a patched copy of 0995d2f
+       (scratch, run)
    * - D37
      - Sequencer flow, slow corner. The stock flow buffers ports with the kit's delay buffer.
      - low
      - ``BUFFER_PORTS_ARGS`` names buf_2.
-     - ``flow`` (rows ``flow_violations``, ``slack_slow``, ``slack_fast``)
+     - ``flow``, rows ``flow_violations``, ``slack_slow``, ``slack_fast`` (CI on ca83623: 0 violations,
+       0.625 and 0.156 ns, met)
