@@ -453,3 +453,10 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - ``BUFFER_PORTS_ARGS`` names buf_2.
      - ``flow``, rows ``flow_violations``, ``slack_slow``, ``slack_fast`` (CI on ca83623: 0 violations,
        0.625 and 0.156 ns, met)
+   * - D38
+     - Sequencer testbench in a clone whose path has capitals. ngspice lowercases d_cosim's file name,
+       Icarus does not start, and the outputs stay at their first values (24 failures).
+     - high
+     - The deck names the project root relative to the run folder; a failed co-simulator start is an
+       error.
+     - ``tests/test_seq.py``; ``seq`` in CI from a ``mktemp`` clone (run after the fix)

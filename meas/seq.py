@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import shutil
 import subprocess
@@ -45,7 +46,8 @@ SEQUENCE = [
 
 INCLUDE = re.compile(r"\s*\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
 ICARUS_FIGURE = re.compile(r"\s*(failures|reset_unknowns)\s*=\s*(.*?)\s*")
-SPICE_ERROR = re.compile(r"\berror\b|aborted|too small", re.IGNORECASE)
+ROOT_NAME = re.compile(r"\$ROOT\b|\$\{ROOT\}")
+SPICE_ERROR = re.compile(r"\berror\b|aborted|too small|unable to open|mismatched xspice", re.IGNORECASE)
 
 
 class Logic:
@@ -235,21 +237,25 @@ def run_icarus():
     return icarus_figures(output)
 
 
-def deck_text(path, parents=()):
-    """The deck with the project root in place of $ROOT and the project's includes read in."""
+def deck_text(path, root, parents=()):
+    """The deck with root in place of $ROOT and the project's includes read in.
+
+    ngspice lowercases the deck, d_cosim's file name too, so root is given relative to the run folder,
+    where the project's own folder names are lower case.
+    """
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
     lines = []
-    for line in re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), path.read_text()).splitlines():
-        match = INCLUDE.match(line)
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(ROOT_NAME.sub(str(ROOT), line))
         if not match:
-            lines.append(line)
+            lines.append(ROOT_NAME.sub(root, line))
             continue
         name = Path(match[1])
         included = name if name.is_absolute() else path.parent / name if (path.parent / name).is_file() else ROOT / name
         if included in parents:
             raise MeasurementError(f"{path} includes {included} within itself")
-        lines += deck_text(included, (*parents, path)).splitlines()
+        lines += deck_text(included, root, (*parents, path)).splitlines()
     return "\n".join(lines) + "\n"
 
 
@@ -260,7 +266,7 @@ def simulate():
     run = BUILD / "seq_model"
     run.mkdir(parents=True, exist_ok=True)
     (run / RECORD).unlink(missing_ok=True)
-    (run / DECK.name).write_text(deck_text(DECK))
+    (run / DECK.name).write_text(deck_text(DECK, os.path.relpath(ROOT, run)))
     with open(run / "seq_model.log", "w") as log:
         result = subprocess.run([ngspice, "-b", DECK.name], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     errors = [line for line in (run / "seq_model.log").read_text(errors="replace").splitlines()

@@ -193,3 +193,12 @@ def test_icarus_figures():
                    "failures = 0\nfailures = 0\nreset_unknowns = 0\n"):
         with pytest.raises(MeasurementError):
             seq.icarus_figures(output)
+
+
+def test_deck_names_the_root_relative_to_the_run(tmp_path):
+    # ngspice lowercases d_cosim's file name, so the deck must not carry the project's absolute path
+    text = seq.deck_text(seq.DECK, "../../..")
+    assert "d_cosim" in text
+    assert 'sim_args=["../../../build/seq/wake_sequencer_cosim.vvp"]' in text
+    assert str(seq.ROOT) not in text
+    assert "$ROOT" not in text
