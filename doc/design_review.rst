@@ -459,4 +459,4 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - high
      - The deck names the project root relative to the run folder; a failed co-simulator start is an
        error.
-     - ``tests/test_seq.py``; ``seq`` in CI from a ``mktemp`` clone (run after the fix)
+     - ``tests/test_seq.py``; ``seq`` in CI from a ``mktemp`` clone on 9e40002 (0 failures)
