@@ -8,7 +8,7 @@ from meas.waveform import BASELINE_GUARD, BASELINE_SPAN, edges, find_pulses, las
 BAND = 2e-3
 PROBE_TOLERANCE = 0.05
 LEAST_PROBE_PEAK = 10e-3
-STARTS = {"held": "wake_us", "empty": "wake_empty_us"}
+STARTS = {"held": "wake_us", "empty": "wake_empty_us", "low": "wake_low_us"}
 
 
 @dataclasses.dataclass
@@ -53,8 +53,9 @@ def wakeup_times(record):
             raise MeasurementError(f"{name}: {channel}: {error}") from None
     wake_probe, acquire_probe = peaks["woken channel"], peaks["acquiring copy"]
 
-    # the final value is the baseline just before the probe
-    final = wake_probe.baseline
+    # the final value is the steady state, which the acquiring copy holds; the woken channel's own
+    # baseline would pass an offset that only the slow loop removes, over milliseconds
+    final = acquire_probe.baseline
     final_start = probes[0].start - BASELINE_GUARD - BASELINE_SPAN
     before = time <= probes[0].start - BASELINE_GUARD
     settled = last_excursion(time[before], waking[before], final, BAND, enable)

@@ -41,6 +41,7 @@ def wake_record(
     probes=(30e-6,),
     wake_gain=1.0,
     acquire_gain=1.0,
+    acquire_offset=0.0,
     supply=1.8,
     enable_high=None,
     stop=35e-6,
@@ -51,7 +52,7 @@ def wake_record(
     waking = np.zeros_like(time)
     after = time > enable[-1]
     waking[after] = FINAL + excursion * np.exp(-(time[after] - enable[-1]) / tau) + drift * (time[after] - 25e-6)
-    acquiring = np.full_like(time, FINAL + 0.01)
+    acquiring = np.full_like(time, FINAL + acquire_offset)
     current = np.zeros_like(time)
     for start in probes:
         current += 10e-15 / 15e-9 * np.interp(time, start + np.array([0, 5, 15, 20]) * 1e-9, [0, 1, 1, 0])
@@ -75,6 +76,7 @@ def settling(tau=1e-6, excursion=0.6):
 def test_wakeup_figures(tmp_path):
     wake_record(tmp_path / "wake_held.txt")
     wake_record(tmp_path / "wake_empty.txt", ready_at=17e-6, tau=1.5e-6, wake_gain=0.97)
+    wake_record(tmp_path / "wake_low.txt", ready_at=16e-6, tau=0.8e-6, excursion=-1.2)
     assert settle.figures(tmp_path) == [
         ("wake_us", pytest.approx(10.0, abs=1e-3)),
         ("settle_held_us", pytest.approx(settling(), abs=2e-3)),
@@ -82,7 +84,28 @@ def test_wakeup_figures(tmp_path):
         ("wake_empty_us", pytest.approx(12.0, abs=1e-3)),
         ("settle_empty_us", pytest.approx(settling(tau=1.5e-6), abs=3e-3)),
         ("probe_empty_ratio", pytest.approx(0.97, abs=2e-3)),
+        ("wake_low_us", pytest.approx(11.0, abs=1e-3)),
+        ("settle_low_us", pytest.approx(settling(tau=0.8e-6, excursion=1.2), abs=2e-3)),
+        ("probe_low_ratio", pytest.approx(1.0, abs=2e-3)),
     ]
+
+
+@pytest.mark.parametrize("offset", [-1.5e-3, 1.5e-3])
+def test_settling_is_judged_against_the_acquiring_baseline(tmp_path, offset):
+    # the woken channel ends 1.5 mV from the acquiring copy, so it enters the 2 mV band early on the
+    # side where the offset meets the excursion and late on the other
+    wake_record(tmp_path / "wake_held.txt", acquire_offset=offset)
+    settled = dict(settle.figures(tmp_path))["settle_held_us"]
+    expected = (5e-6 + 1e-6 * np.log(0.6 / (2e-3 + offset)) - 5.005e-6) * 1e6
+    assert settled == pytest.approx(expected, abs=3e-3)
+
+
+@pytest.mark.parametrize("offset", [-5e-3, 5e-3])
+def test_an_offset_from_the_acquiring_baseline_fails(tmp_path, offset):
+    # a woken baseline that is flat but 5 mV off the steady state never settles
+    wake_record(tmp_path / "wake_held.txt", acquire_offset=offset)
+    with pytest.raises(MeasurementError, match="still outside the 2 mV band"):
+        settle.figures(tmp_path)
 
 
 def test_wakeup_uses_the_last_enable(tmp_path):
@@ -140,15 +163,16 @@ def test_enable_judged_against_its_own_supply(tmp_path):
     assert settle.figures(tmp_path)[0][1] == pytest.approx((15.005e-6 - enable) * 1e6, abs=1e-4)
 
 
-@pytest.mark.parametrize("failing", ["held", "empty"])
-def test_a_failed_start_leaves_the_other_judged(tmp_path, failing):
-    for start in ("held", "empty"):
+@pytest.mark.parametrize("failing", ["held", "empty", "low"])
+def test_a_failed_start_leaves_the_others_judged(tmp_path, failing):
+    for start in settle.STARTS:
         wake_record(tmp_path / f"wake_{start}.txt", ready_at=9e-6 if start == failing else 15e-6)
     errors = []
     found = dict(settle.figures(tmp_path, errors))
-    kept = {"held": "wake_us", "empty": "wake_empty_us"}
-    assert kept[failing] not in found
-    assert found[kept["empty" if failing == "held" else "held"]] == pytest.approx(10.0, abs=1e-3)
+    assert settle.STARTS[failing] not in found
+    for start, figure in settle.STARTS.items():
+        if start != failing:
+            assert found[figure] == pytest.approx(10.0, abs=1e-3)
     assert len(errors) == 1 and f"wake_{failing}.txt" in errors[0]
 
 
