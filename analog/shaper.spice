@@ -1,4 +1,4 @@
-.subckt shaper in out vbn vbp vdd vss
+.subckt shaper in out vbn vbp pdb vdd vss
 * the gain follows xcin/xcf1 (10 pF over 6.9 pF); trim it with xcf1 and keep xrf1 times xcf1 at 6 us
 
 * stage 1, charge amplifier
@@ -8,7 +8,7 @@ xcf1 x1 o1 sky130_fd_pr__cap_mim_m3_1 w=58.72 l=58.72 $ 6.9 pF, gain 1.45, the m
 xrf1 x1 o1 vss sky130_fd_pr__res_high_po w=0.69 l=1825.3 $ 870k, 6 us with xcf1; xr2a cancels the slow tail, and the large value keeps its noise low
 xri1 lift x1 vss sky130_fd_pr__res_high_po w=0.69 l=6260.81 $ 2.98M, holds o1 0.38 V below va so the input pair keeps its headroom
 xrg1 x1 g1 vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ 100 ohm, the stability bench opens the loop across it
-xota1 va g1 o1 vbp vdd vss shaper_ota pair=20 fold=6 drive=20 copy=0.2 cc=4 rz=10 $ 40 uA in the pair, its noise counts twice; cc for 6 V/us
+xota1 va g1 o1 vbp pdb vdd vss shaper_ota pair=20 fold=6 drive=20 copy=0.2 cc=4 rz=10 $ 40 uA in the pair, its noise counts twice; cc for 6 V/us
 xrdn1 o1 vss vss sky130_fd_pr__res_high_po w=0.69 l=37.39 $ 18k, the dc sink of o1; o1 only falls slowly
 cw1 o1 vss 5f $ wire load
 
@@ -20,7 +20,7 @@ xc2 x2 o2 sky130_fd_pr__cap_mim_m3_1 w=63.63 l=63.63 $ 8.1 pF, band gain 2.6
 xrf2 x2 o2 vss sky130_fd_pr__res_high_po w=0.69 l=54.91 $ 26.7k the shaping pole with xc2
 xrs2 x2 vss vss sky130_fd_pr__res_high_po w=0.69 l=135.12 $ 64.9k lifts o2 to 0.8 vdd so it can fall by 1.05 V
 xrg2 x2 g2 vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ 100 ohm, the stability bench opens the loop across it
-xota2 vb g2 o2 vbp vdd vss shaper_ota pair=16 fold=8 drive=50 copy=4 cc=5 rz=4 $ copy 4 sinks up to 96 uA while o2 falls; less bends the 2 pC peak at slow_cold
+xota2 vb g2 o2 vbp pdb vdd vss shaper_ota pair=16 fold=8 drive=50 copy=4 cc=5 rz=4 $ copy 4 sinks up to 96 uA while o2 falls; less bends the 2 pC peak at slow_cold
 cw2 o2 vss 5f $ wire load
 
 * stage 3, second integration and output
@@ -29,7 +29,7 @@ xc3 x3 out sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6 $ 15 pF, sets the kt/c of th
 xrf3 x3 out vss sky130_fd_pr__res_high_po w=0.69 l=29.13 $ 14.4k the shaping pole with xc3
 xri3 x3 vss vss sky130_fd_pr__res_high_po w=0.69 l=1054.9 $ 503k to vss holds the out baseline near 0.15 vdd
 xrg3 x3 g3 vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ 100 ohm, the stability bench opens the loop across it
-xota3 vb g3 out vbp vdd vss shaper_ota pair=16 fold=20 drive=25 copy=0.07 cc=9 rz=2 $ fold 20 for 4 V/us on the rising edge
+xota3 vb g3 out vbp pdb vdd vss shaper_ota pair=16 fold=20 drive=25 copy=0.07 cc=9 rz=2 $ fold 20 for 4 V/us on the rising edge
 xrdn3 out vss vss sky130_fd_pr__res_high_po w=0.69 l=9.55 $ 5.1k takes the 38 uA that xrf3 brings in; quieter than a current sink
 xcout out vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, ends the output noise band near the loop's crossover
 cw3 out vss 10f $ wire load to the pad

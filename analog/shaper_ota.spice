@@ -1,4 +1,4 @@
-.subckt shaper_ota inp inn out vbp vdd vss pair=20 fold=6 drive=20 copy=1 cc=5 rz=10 sdrop=0.28 ldrop=0.12
+.subckt shaper_ota inp inn out vbp pdb vdd vss pair=20 fold=6 drive=20 copy=1 cc=5 rz=10 sdrop=0.28 ldrop=0.12
 * copy sets the push-pull sink; a stage whose dc sink is an outer resistor runs it near zero
 
 * input pair
@@ -30,6 +30,7 @@ xcopyd mirror mirror vss vss sky130_fd_pr__nfet_01v8 w={fold} l=1 ad={0.29*fold}
 xdrain out mirror vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,copy*fold)} l=1 ad={0.29*max(0.42,copy*fold)} as={0.29*max(0.42,copy*fold)} pd={2*max(0.42,copy*fold)+0.58} ps={2*max(0.42,copy*fold)+0.58} $ copy times the mirror current, up to copy times pair plus fold on a falling edge
 xcc out zero sky130_fd_pr__cap_mim_m3_1 w={sqrt(cc/2e-3)} l={sqrt(cc/2e-3)} $ cc pF of miller compensation
 xrz zero stage vss sky130_fd_pr__res_high_po w=0.69 l={(rz-0.52)/0.47635} $ rz kohm, above 1/gm of xsource so the zero helps
+xoff stage pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down gate; a floating stage kept xsource driving the shaper's resistors for milliseconds
 
 * bias
 xbsink replica vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA
