@@ -15,6 +15,10 @@ rlbst lbst boost 3k
 .include analog/front.spice
 xdut in out ibias bias_on csa_rst csa_clear boost vdd 0 front
 
+* trapezoidal steps ring on the supply current once the front is quiet, and the default reltol reads
+* the small remaining currents loosely
+.option method=gear reltol=1e-4
+
 .save v(vdd) i(vsupply) i(vibias) i(vdetm)
 .control
 set wr_singlescale
