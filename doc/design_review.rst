@@ -460,3 +460,10 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - The deck names the project root relative to the run folder; a failed co-simulator start is an
        error.
      - ``tests/test_seq.py``; ``seq`` in CI from a ``mktemp`` clone on 9e40002 (0 failures)
+   * - D39
+     - Power-down entered from acquisition at fast_hot: the shaper otas' output gates float and the
+       front draws 44.5 uA 1 ms after ``en`` falls.
+     - high
+     - A pdb-gated pfet holds each ota's output gate at vdd.
+     - ``powerdown_entry``, row ``powerdown_entry`` at every corner, 1 and 50 nA (``signoff sim`` on
+       c9ed266: 0.24 uA at fast_hot, met)
