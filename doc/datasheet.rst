@@ -56,7 +56,8 @@ Pins
      - 10 MHz clock, may run during power-down
    * - en
      - digital input
-     - High to acquire, low to power down; asynchronous
+     - High to acquire, low to power down; asynchronous. Must be low while vdd ramps up; the
+       sequencer is reset only by en low.
    * - ready
      - digital output
      - High once the baseline has settled after ``en`` rises
