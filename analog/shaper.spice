@@ -24,13 +24,13 @@ xota2 vb g2 o2 vbp pdb vdd vss shaper_ota pair=16 fold=8 drive=50 copy=4 cc=5 rz
 cw2 o2 vss 5f $ wire load
 
 * stage 3, second integration and output
-xr3 o2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=20.22 $ 10.2k, dc gain 1.42
-xc3 x3 out sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6 $ 15 pF, sets the kt/c of the output stage
-xrf3 x3 out vss sky130_fd_pr__res_high_po w=0.69 l=29.13 $ 14.4k the shaping pole with xc3
-xri3 x3 vss vss sky130_fd_pr__res_high_po w=0.69 l=1054.9 $ 503k to vss holds the out baseline near 0.15 vdd
+xr3 o2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=41.53 $ 20.3k, dc gain 1.42; at 10k its pull on o2 outran xota2's sink at the foot of a 2 pC pulse
+xc3 x3 out sky130_fd_pr__cap_mim_m3_1 w=61.24 l=61.24 $ 7.5 pF, follows xrf3; its kt/c stays under the input noise
+xrf3 x3 out vss sky130_fd_pr__res_high_po w=0.69 l=59.35 $ 28.8k the shaping pole with xc3
+xri3 x3 vss vss sky130_fd_pr__res_high_po w=0.69 l=2110.9 $ 1M to vss holds the out baseline near 0.15 vdd
 xrg3 x3 g3 vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ 100 ohm, the stability bench opens the loop across it
 xota3 vb g3 out vbp pdb vdd vss shaper_ota pair=16 fold=20 drive=25 copy=0.07 cc=9 rz=2 $ fold 20 for 4 V/us on the rising edge
-xrdn3 out vss vss sky130_fd_pr__res_high_po w=0.69 l=9.55 $ 5.1k takes the 38 uA that xrf3 brings in; quieter than a current sink
+xrdn3 out vss vss sky130_fd_pr__res_high_po w=0.69 l=9.55 $ 5.1k, the dc sink of out and its pull on the falling edge; quieter than a current sink
 xcout out vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, ends the output noise band near the loop's crossover
 cw3 out vss 10f $ wire load to the pad
 
