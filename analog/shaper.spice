@@ -25,7 +25,7 @@ cw2 o2 vss 5f $ wire load
 
 * stage 3, second integration and output
 xr3 o2 x3 vss sky130_fd_pr__res_high_po w=0.69 l=41.53 $ 20.3k, dc gain 1.42; at 10k its pull on o2 outran xota2's sink at the foot of a 2 pC pulse
-xc3 x3 out sky130_fd_pr__cap_mim_m3_1 w=61.24 l=61.24 $ 7.5 pF, follows xrf3; its kt/c stays under the input noise
+xc3 x3 out sky130_fd_pr__cap_mim_m3_1 w=61.24 l=61.24 $ 7.5 pF, keeps 216 ns with xrf3; its kt/c adds little to the enc
 xrf3 x3 out vss sky130_fd_pr__res_high_po w=0.69 l=59.35 $ 28.8k the shaping pole with xc3
 xri3 x3 vss vss sky130_fd_pr__res_high_po w=0.69 l=2110.9 $ 1M to vss holds the out baseline near 0.15 vdd
 xrg3 x3 g3 vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ 100 ohm, the stability bench opens the loop across it
