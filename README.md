@@ -36,10 +36,12 @@ The locked corners cross process with supply and temperature one way only. `make
 shortest bench of each block at ten more crossings (`corners/crossed.toml`: slow and fast at the
 other supply and temperature ends, passives against transistors, and the kit's skewed sf and fs), about
 an hour of CPU outside CI. Its results are in `doc/notes.rst`. In its run on commit 3e4d94b (CSA core
-extracted, other blocks schematic) six crossings miss a row, and they are listed in `signoff/pending`: the CSA loop in reset at sf with 1.62 V and 0 C (33 deg), the output ceiling at
-fs with 1.98 V and 70 C (7.6 mV) and with high passives (31.6 mV), peaking with high passives
-(1.309 us), and the least slope with low passives (0.087 mV/fC) and at fs with 1.62 V and 0 C
-(0.090 mV/fC).
+extracted, other blocks schematic) three crossings miss a row, and they are listed in `signoff/pending`:
+the CSA loop in reset at sf with 1.62 V and 0 C (33 deg), and the output ceiling at fs with 1.98 V and
+70 C (7.6 mV) and with high passives (31.6 mV). Three more missed in that run and are met since the
+shaper's third stage runs at twice its impedance (`signoff sim` on 4ee0a38): peaking with high passives
+(1.284 us) and the least slope with low passives (0.108 mV/fC) and at fs with 1.62 V and 0 C
+(0.109 mV/fC).
 
 ![Shaper peak against charge at tt, transistors and model](doc/figures/transfer_tt.png)
 
