@@ -467,3 +467,10 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - A pdb-gated pfet holds each ota's output gate at vdd.
      - ``powerdown_entry``, row ``powerdown_entry`` at every corner, 1 and 50 nA (``signoff sim`` on
        c9ed266: 0.24 uA at fast_hot, met)
+   * - D40
+     - Least slope near 2 pC at slow_cold: stage 3's input resistor outpulls ``xota2``'s sink at the
+       foot of ``o2``'s swing, 0.077 mV/fC between 1.95 and 2 pC.
+     - high
+     - Stage 3 at twice its impedance, same gain and time constant.
+     - ``mono`` with steps at 1.8, 1.9 and 1.95 pC, row ``monotonic`` (``signoff sim`` on 4ee0a38: 0.119
+       to 0.122 mV/fC, met)
