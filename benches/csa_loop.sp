@@ -8,7 +8,7 @@ vlrst lrst 0 {rstv*vdd}
 rlrst lrst csa_rst 1k
 xbias ibias bias_on vbn vbp pd pdb vdd 0 bias
 xref vref vbn pd vdd 0 kink_reference
-xshp csa_out out vbn vbp pdb vdd 0 shaper
+xshp csa_out out csa_rst vbn vbp pdb vdd 0 shaper
 xcsa in csa_out fb csa_rst 0 vbn vbp pd pdb vdd 0 csa_core
 
 * the krummenacher loads csa_out with its sense input; its output current goes to a fixed level, so it

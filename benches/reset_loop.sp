@@ -9,7 +9,7 @@ rlbst lbst boost 1k
 xbias ibias bias_on vbn vbp pd pdb vdd 0 bias
 xref vref vbn pd vdd 0 kink_reference
 xcsa in csa_out csa_out 0 0 vbn vbp pd pdb vdd 0 csa_core
-xshp csa_out out vbn vbp pdb vdd 0 shaper
+xshp csa_out out 0 vbn vbp pdb vdd 0 shaper
 xkrum in kin vref boost vbn vbp pd pdb vdd 0 krummenacher
 
 * loop break at the krummenacher's sense input

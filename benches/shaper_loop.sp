@@ -12,7 +12,7 @@ xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 * csa output at rest, through its output resistance, and the pad load
 vin src 0 1.2
 rsrc src in 1k
-xshaper in out vbn vbp vdd vdd 0 shaper
+xshaper in out 0 vbn vbp vdd vdd 0 shaper
 cload out 0 2p
 
 * injection sources

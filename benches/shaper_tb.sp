@@ -11,7 +11,7 @@ xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 .param rest=1.2 small=0.01 large=0.95
 vin src 0 dc {rest} ac 1 pwl(0 {rest} 3u {rest} 3.06u {rest-small} 12u {rest-small} 12.06u {rest-large} 30u {rest-large})
 rsrc src in 1k
-xshaper in out vbn vbp vdd vdd 0 shaper
+xshaper in out 0 vbn vbp vdd vdd 0 shaper
 cload out 0 2p
 
 .control

@@ -307,7 +307,7 @@ rlbias lbias bias_on 1k
 xbias ibias bias_on vbn vbp pd pdb vdd 0 bias
 vstep drive 0 pwl(0 {rest} {points})
 rdrive drive csa 100
-xshp csa out vbn vbp pdb vdd 0 shaper
+xshp csa out 0 vbn vbp pdb vdd 0 shaper
 cout out 0 2p
 .control
 set wr_singlescale
