@@ -9,7 +9,7 @@ xrf1 x1 o1 vss sky130_fd_pr__res_high_po w=0.69 l=1825.3 $ 870k, 6 us with xcf1;
 xri1 lift x1 vss sky130_fd_pr__res_high_po w=0.69 l=6260.81 $ 2.98M, holds o1 0.38 V below va so the input pair keeps its headroom
 xrg1 x1 g1 vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ 100 ohm, the stability bench opens the loop across it
 xota1 va g1 o1 vbp pdb vdd vss shaper_ota pair=20 fold=6 drive=20 copy=0.2 cc=4 rz=10 $ 40 uA in the pair, its noise counts twice; cc for 6 V/us
-* stage 1 is shorted while the csa is in reset. from an input at vss the csa climbs 1.3 to 1.7 V before
+* stage 1 is shorted while the csa is in reset. from an input at vss the csa climbs 1.0 to 1.7 V before
 * the otas here are biased, and x1 took that charge and held o1 at its floor for some 20 us
 xreset1 x1 rst o1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 16 to 25 kohm; long, so its doublet with xcf1 stays under the loop's crossover
 xrdn1 o1 vss vss sky130_fd_pr__res_high_po w=0.69 l=37.39 $ 18k, the dc sink of o1; o1 only falls slowly
