@@ -44,23 +44,38 @@ xmhs m3s pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * small, as a linear boost through m3 would see the loop gain change a hundredfold with the leakage
 xmbi boostb boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 xmbin boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ inverter
+
+* delayed start of the offset pairs
+* they start about 2 us into boost, once the input pair below has taken out the charge that the reset
+* leaves on the input. seen from csa_out that charge looks like a slow node far off, and the pairs would
+* wind a held node past its setting
+xmdlp dls vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.1 uA from the 2 uA line
+xmdls delay boostb dls vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charges the delay cap during boost
+xmdln delay boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties it outside boost
+xcdl delay vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, about 2 us to the inverter's threshold
+xmdi1p delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter, long against the crowbar current of a slow input
+xmdi1n delayb delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
+xmdi2p boostd delayb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xmdi2n boostd delayb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ inverter
+
+* offset pairs into the slow node
 xmbt bt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 2 uA
-xmbs bs boost bt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch
+xmbs bs boostd bt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch
 xmb1 vdd out bs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ holds the tail near rest
 xmb2 pb vref bs vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ takes it once csa_out is low
 xmbpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
 xmbqb k4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources into the slow node
-xmbub pb boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shuts the mirror off after boost
+xmbub pb boostd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shuts the mirror off after boost
 xmct ct vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 2 uA
-xmcs cs boost ct vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch
+xmcs cs boostd ct vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch
 xmc1 vdd vref cs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ holds the tail near rest
 xmc2 pc out cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ takes it once csa_out is high
 xmcpc pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
 xmcqc nc pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1
 xmcnc nc nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
 xmcnk k4 nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks from the slow node
-xmcuc pc boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shuts the mirrors off after boost
-xmcdn nc boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shuts the mirrors off after boost
+xmcuc pc boostd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shuts the mirrors off after boost
+xmcdn nc delayb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shuts the mirrors off after boost
 
 * wake-up settling
 * the reset leaves csa_out at the input's level, some 60 to 100 mV under vref. during boost a small ota
@@ -73,6 +88,15 @@ xmsb in vref sts vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=
 xmsd sa sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror diode, small so its pole at nA stays far above the loop
 xmso in sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sources into the input while csa_out is high
 xmsu sa boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the mirror off outside boost
+
+* input pair
+* at slow_cold the reset opens before the input has reached the csa's trip point, and csa_out then falls
+* up to 0.6 V under vref. a third offset pair sinks that charge straight from the input from the start of
+* boost, at up to 0.2 uA, and carries a few nA once csa_out is within 0.1 V of vref
+xmwt wt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.2 uA, so the pair slews without overshoot through the csa's rise time
+xmws ws boost wt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch
+xmw1 vdd out ws vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ holds the tail near rest, as xmb1
+xmw2 in vref ws vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shorter than xmb2, so it takes the tail nearer vref and carries about 0.2 nA at rest
 
 * large-signal discharge
 * md1 is a wide lvt device and md2 a long regular one, so md1 holds the tail until csa_out falls about
