@@ -80,7 +80,9 @@ xmcdn nc delayb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * wake-up settling
 * the reset leaves csa_out at the input's level, some 60 to 100 mV under vref. during boost a small ota
 * compares csa_out with vref and sinks or sources into the input, so csa_out reaches the rest in a few us
-* while the held slow node still sinks the leakage. its 10 nA tail keeps the loop well inside the csa's bandwidth
+* while the held slow node still sinks the leakage. its 10 nA tail keeps the loop well inside the csa's bandwidth.
+* the tail is a copy of the 0.25 nA reference, whose diode charges its gates at 12 nA and takes some 40 us to
+* wake, so during boost the ota carries only a small part of it
 xmst st nr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=40 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 40 units of the 0.25 nA reference
 xmsw st boost sts vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail switch
 xmsa sa out sts vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ senses csa_out
