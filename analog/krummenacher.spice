@@ -95,7 +95,7 @@ xmsu sa boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * at slow_cold the reset opens before the input has reached the csa's trip point, and csa_out then falls
 * up to 0.6 V under vref. a third offset pair sinks that charge straight from the input from the start of
 * boost, at up to 0.2 uA, and carries a few nA once csa_out is within 0.1 V of vref
-xmwt wt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.2 uA, so the pair slews without overshoot through the csa's rise time
+xmwt wt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.2 uA; at 0.36 uA the csa's rise time let csa_out overshoot vref by 0.13 V
 xmws ws boost wt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch
 xmw1 vdd out ws vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ holds the tail near rest, as xmb1
 xmw2 in vref ws vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shorter than xmb2, so it takes the tail nearer vref and carries about 0.2 nA at rest
