@@ -474,3 +474,29 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - Stage 3 at twice its impedance, same gain and time constant.
      - ``mono`` with steps at 1.8, 1.9 and 1.95 pC, row ``monotonic`` (``signoff sim`` on 4ee0a38: 0.119
        to 0.122 mV/fC, met)
+   * - D41
+     - Wake-up at slow_cold: the reset opens with charge left on the input, and the offset pairs wind
+       the slow node 14 mV past its setting; 9.0 mV off at ``ready`` at 1 nA.
+     - high
+     - An input offset pair takes that charge; the slow-node pairs start 2 us later.
+     - ``wakeup`` judged against the acquiring copy (``signoff sim`` on 3e2a3cb: slow_cold 1 and
+       50 nA still open, listed)
+   * - D42
+     - Wake-up with the input at vss (0 nA): the shaper's first stage takes the CSA's climb and holds
+       ``o1`` at its floor; 11 mV off at ``ready``.
+     - high
+     - The first stage is shorted through reset.
+     - ``wakeup`` row ``wakeup_low`` (``signoff sim`` on 3e2a3cb: tt and fast_hot met, slow_cold open,
+       listed)
+   * - D43
+     - Sequencer cell netlist simulated with time steps of 1 ns or more counts wrongly and raises
+       ``ready`` 0.3 us after ``en``.
+     - low
+     - No bench clocks the cell netlist; the wake-up benches co-simulate the RTL.
+     - Scratch runs on c9ed266 (0.2 ns steps count right)
+   * - D44
+     - First power-up. ``en`` high during the supply ramp leaves the sequencer unreset; from an empty
+       slow node the gain stays low for tens of milliseconds after ``ready``.
+     - medium
+     - The datasheet requires ``en`` low while vdd ramps; the empty start stays listed open.
+     - Scratch power-up transient at tt on 3e2a3cb
