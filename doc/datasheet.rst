@@ -60,7 +60,8 @@ Pins
        sequencer is reset only by en low.
    * - ready
      - digital output
-     - High once the baseline has settled after ``en`` rises
+     - High 182 clock periods after ``en`` rises (18.15 us at 10 MHz), by count; the baseline is then
+       within 2 mV except in the open cases below
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -100,8 +101,8 @@ ready for the next hit 59 to 105 us after 2 pC and 166 to 365 us after 10 pC ove
 leakages (CI's run on ca83623, CSA core extracted).
 
 While ``en`` is low the sequencer holds ``bias_on`` and ``boost`` low and ``csa_rst`` and ``csa_clear``
-high. Every bias line is off and the Krummenacher's slow node keeps, on its capacitor, the leakage
-setting it had. When ``en`` rises the sequencer runs through the phases below, counting periods of
+high. Every bias line is off, every output stage is held off, and the Krummenacher's slow node keeps,
+on its capacitor, the leakage setting it had. When ``en`` rises the sequencer runs through the phases below, counting periods of
 ``clk``, and gates its own clock off once ``ready`` is high. ``en`` low at any phase clears every output
 at once, and a later rise starts the sequence again from the beginning.
 
@@ -119,10 +120,13 @@ at once, and a later rise starts the sequence again from the beginning.
      - A small switch joins ``in`` and ``csa_out`` while the bias comes up
    * - Reset
      - 40 more periods
-     - About 100 kohm and a switched 1.5 pF hold ``csa_out`` at the input's level
+     - About 100 kohm and a switched 1.5 pF hold ``csa_out`` at the input's level; the shaper's first
+       stage is shorted, so it leaves reset in the same state from either rail
    * - Boost
      - 60 periods
-     - A 10 nA OTA drives ``csa_out`` to the rest while the held slow node sinks the leakage
+     - An offset pair sinks the charge that the reset leaves on the input and a 10 nA OTA brings
+       ``csa_out`` to the rest while the held slow node sinks the leakage; 2 us in, two offset pairs
+       act on the slow node if ``csa_out`` is still far from the rest
    * - Settle
      - 60 periods
      - The Krummenacher alone; ``ready`` rises at the end, 18.15 us after ``en``
@@ -183,11 +187,15 @@ Hold and wake-up from an empty slow node
 
 Over a 1 s power-down at fast_hot and 50 nA the held slow node droops 0.99 mV from 0.340 V (``hold``,
 ``signoff sim`` at fast_hot on 6027c90, CSA core extracted, other blocks schematic, gmin lowered to
-1e-15 S). The boost OTA makes that up
-while it runs. A wake-up after a longer power-down, or from an empty node at first power-up, needs the
-boost to bring the node to the present leakage. It does so at 0 nA, where the channel wakes in 18.15 us
-at tt and fast_hot, but not at 1 and 50 nA, where a 10 fC probe after ``ready`` reads 13 to 81 % low (CI's run on
-ca83623, CSA core extracted); these rows are open (below).
+1e-15 S). A wake-up after a longer power-down, or from an empty node, needs the node brought to the
+present leakage, and nothing does that before ``ready``. At 0 nA, where the empty node is close to its
+setting, the channel wakes at every corner; at 1 and 50 nA a 10 fC probe after ``ready`` reads 11 to
+13 % and 75 to 81 % low (``signoff sim`` of ``wakeup`` on 3e2a3cb, CSA core extracted, other blocks
+schematic). A first power-up fails the same way. At tt with 1 nA, a 50 us supply ramp and ``en``
+raised 2 us after it, a 10 fC probe reads 10 % low 10 us after ``ready`` and 18.7 % low from 0.5 ms
+on, while the baseline is within 0.1 mV because the shaper is ac coupled. The gain stays more than
+5 % low until about 52 ms after ``ready``, as the slow node charges to its setting through m4 (scratch
+transient on 3e2a3cb, sequencer RTL co-simulated, CSA core extracted). These rows are open (below).
 
 Verilog-A model
 ---------------
@@ -255,7 +263,7 @@ model's baseline stays within 2 mV, that ``en`` low in each phase clears every o
 periods and a later rise restarts the sequence at its counts, and that a stopped clock leaves every
 output static. ``flow/run.py`` takes the sequencer through the kit's stock OpenROAD flow on sky130hd and
 times the routed result at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with
-a 5 % derate. SEQ_0995d2f
+a 5 % derate.
 
 Open rows
 ---------
