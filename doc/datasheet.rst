@@ -3,9 +3,10 @@ rappel-front datasheet
 
 rappel-front is a one-channel charge readout for SKY130, delivered as a hard macro for a handheld
 intraoperative radiation probe. It reads a 10 pF silicon diode from 0.5 fC to 2 pC in one range and
-draws 1.67 mW while acquiring. Between bursts it powers down to under half a microampere and wakes to
-a settled baseline in 18.15 us (CI's sign-off run on commit ca83623, CSA core extracted, other blocks
-schematic).
+draws 1.67 mW while acquiring. Between bursts it powers down to 0.44 uA at fast_hot, which the front
+reaches within about 100 us of ``en`` falling, and ``ready`` rises 18.15 us after ``en`` returns, with
+the baseline settled except in the open cases listed at the end (CI's sign-off run on commit e0d10bc,
+CSA core extracted, other blocks schematic).
 
 The range comes from dynamic signal compression. The charge-sensitive amplifier (CSA) integrates onto
 an nfet_01v8 used as a MOS capacitor in parallel with a small MIM. A small charge leaves the capacitor's
@@ -97,14 +98,17 @@ Charge entering ``in`` pulls ``csa_out`` down from its rest. The shaper differen
 integrates it twice, so ``out`` rises to a peak about 1 us after the charge and returns to its baseline.
 The Krummenacher then removes the charge from the feedback capacitor over some tens of microseconds,
 and a discharge pair joins it once ``csa_out`` is several hundred millivolts from rest, so the channel is
-ready for the next hit 59 to 105 us after 2 pC and 166 to 365 us after 10 pC over the corners and
-leakages (CI's run on ca83623, CSA core extracted).
+ready for the next hit 60 to 105 us after 2 pC and 167 to 365 us after 10 pC over the corners and
+leakages (CI's run on e0d10bc, CSA core extracted).
 
 While ``en`` is low the sequencer holds ``bias_on`` and ``boost`` low and ``csa_rst`` and ``csa_clear``
 high. Every bias line is off, every output stage is held off, and the Krummenacher's slow node keeps,
 on its capacitor, the leakage setting it had. When ``en`` rises the sequencer runs through the phases below, counting periods of
 ``clk``, and gates its own clock off once ``ready`` is high. ``en`` low at any phase clears every output
-at once, and a later rise starts the sequence again from the beginning.
+at once, and a later rise starts the sequence again from the beginning. The front's current falls
+within about 100 us, and 1 ms after ``en`` falls from acquisition it draws 0.25 to 0.27 uA at fast_hot and a few
+nanoamperes at tt and slow_cold (``powerdown_entry`` in the table, which leaves out the sequencer's
+cells).
 
 .. list-table:: Wake-up sequence at 10 MHz
    :header-rows: 1
@@ -135,7 +139,7 @@ Characteristics
 ---------------
 
 The table holds every row of the specification and the project's own rows at each corner, from
-CI's whole sign-off run on commit ca83623 (``signoff run signoff/rappel.toml`` and
+CI's whole sign-off run on commit e0d10bc (``signoff run signoff/rappel.toml`` and
 ``signoff run signoff/csa_core.toml``). In the channel's rows the CSA core is simulated from its
 extracted layout and the other blocks from their schematics. Sensitivity is given over 1 to 20 fC and over the leakage points, ENC
 at 0 and 70 C. The noise of the clocked circuit is an estimate from ``.noise``, which ngspice gives
@@ -219,21 +223,21 @@ capacitor's C-V, the CSA's response to 2 fC, 63 fC and 2 pC, and the shaper driv
 waveforms. It then runs the model and the transistor channel at twelve charges from 1 fC to 2 pC and
 prints the worst difference over the larger of 5 % and 1 mV.
 
-.. list-table:: Model against transistors, CI's run on ca83623
+.. list-table:: Model against transistors, CI's run on e0d10bc
    :header-rows: 1
 
    * - Corner
      - Worst ratio
      - At
    * - tt
-     - 0.841
-     - 1 pC, model 4.2 % low
+     - 0.684
+     - 1 pC, model 3.4 % low
    * - slow_cold
-     - 0.825
-     - 1 pC, model 4.1 % low
+     - 0.544
+     - 126 fC, model 2.8 % high
    * - fast_hot
-     - 0.859
-     - 1 pC, model 4.3 % low
+     - 0.714
+     - 1 pC, model 3.6 % low
 
 ``make model-records`` runs the model, with the parameters that ``agree`` fitted at tt in the same make
 run, over 200 charges and a 10 kHz pulse train; neither is run in CI. On commit 0995d2f the model's peak rises monotonically over the 200 charges from
@@ -269,7 +273,9 @@ Open rows
 ---------
 
 The rows below are not met and stay in ``signoff/pending`` with these figures, from CI's run on
-ca83623 (CSA core extracted, other blocks schematic) unless the row says otherwise.
+e0d10bc (CSA core extracted, other blocks schematic) unless the row says otherwise. The table above
+gives no value for these rows, because a row with a failed run has none in ``values.csv``. The
+baseline is judged against a copy of the channel that stays acquiring.
 
 .. list-table::
    :header-rows: 1
@@ -277,23 +283,26 @@ ca83623 (CSA core extracted, other blocks schematic) unless the row says otherwi
    * - Row
      - Best figure
      - Reason
-   * - Wake-up at 0 and 50 nA
-     - 18.15 us at tt and fast_hot; at slow_cold the baseline settles 16 ns after ``ready`` at 0 nA and
-       at 25.4 us at 50 nA, where a probe after ``ready`` reads 98.6 % low
-     - At slow_cold the reset leaves ``csa_out`` 0.3 V above the input and the boost carries it past
-       the rest; four attempts are recorded in ``doc/notes.rst``
-   * - Wake-up from an empty slow node, 1 nA
-     - probe 13 to 17 % low, settling 22.0 us at tt
-     - The boost through m3 sees its loop gain change some 300 times with the leakage; three attempts
-       are recorded
-   * - Wake-up from an empty slow node, 0 and 50 nA
-     - 18.15 us at 0 nA at tt and fast_hot; 20.2 us at slow_cold; probe 75 to 81 % low at 50 nA
+   * - Wake-up at 1 nA, slow_cold
+     - 1.08 mV off at ``ready``, then 2.09 mV before the probe
+     - The Krummenacher's 0.25 nA reference wakes over some 40 us, so the pair runs without its fixed
+       tail after boost; four attempts on the reference are recorded in ``doc/notes.rst``
+   * - Wake-up at 50 nA, slow_cold
+     - 4.45 mV off before the probe, which reads within 1 %
      - As above
+   * - Wake-up with the input at vss, 0 nA, slow_cold
+     - 2.32 mV off at ``ready``, 2.69 mV before the probe
+     - The reference and m1's return mirror still start after boost; three preset attempts are
+       recorded
+   * - Wake-up from an empty slow node, 1 and 50 nA
+     - probe 11 to 13 % and 75 to 81 % low; a first power-up stays more than 5 % low for about 52 ms
+       after ``ready``
+     - Nothing brings the slow node to the leakage setting before ``ready``
    * - Crossed corners (not rows, ``make crossed`` on 3e4d94b, CSA core extracted)
-     - CSA loop in reset 33.0 deg at sf, 1.62 V, 0 C; output ceiling 7.6 mV at fs, 1.98 V, 70 C and
-       31.6 mV with high passives; peaking 1.309 us with high passives; least slope 0.087 and
-       0.090 mV/fC with low passives and at fs, 1.62 V, 0 C
+     - CSA loop in reset 33.0 deg at sf, 1.62 V, 0 C (31.5 deg with the shaper's first stage shorted
+       through reset, ``signoff sim`` on 4866d7a); output ceiling 7.6 mV at fs, 1.98 V, 70 C and 31.6 mV
+       with high passives
      - Listed with their causes in ``doc/notes.rst``; the CSA loop's lvt switch fixed its case and
        broke recovery from 10 pC at fast_hot, so it was not kept
 
-The ENC stretch row (200 e- rms) is printed and gates nothing: 254 to 304 e- rms.
+The ENC stretch row (200 e- rms) is printed and gates nothing: 253 to 303 e- rms.

@@ -24,11 +24,12 @@ gates feeds every block, and a small sequencer wakes the channel from power-down
 The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), holds every row of the specification at every
 corner with its limit, its source and the run that made it, the main curves, the Verilog-A model and
 its agreement with the transistors, the sequencer's testbenches and flow, and the open rows. Its table
-comes from CI's whole sign-off run on commit ca83623, in which the CSA core is simulated from its
-extracted layout and the other blocks from their schematics. In that run the channel reads 5.8 mV/fC
-at tt below 20 fC and 0.12 mV/fC at 2 pC, with ENC of 254 to 304 e- rms, a peaking
-time of 1.05 us, wake-up in 18.15 us at 1 nA, 1.67 mW active and 0.41 uA in power-down; the model agrees
-with the transistors within 0.86 of its tolerance at every corner. The core's own configuration,
+comes from CI's whole sign-off run on commit e0d10bc, in which the CSA core is simulated from its
+extracted layout and the other blocks from their schematics. In that run the channel reads 5.4 to
+5.9 mV/fC at tt below 20 fC and at least 0.118 mV/fC up to 2 pC at every corner, with ENC of 253 to
+303 e- rms, a peaking time of 1.03 us at tt, `ready` 18.15 us after `en` with the baseline settled at
+tt and fast_hot, 1.67 mW active and 0.44 uA in power-down; the model agrees with the transistors within
+0.71 of its tolerance at every corner. The core's own configuration,
 `signoff run signoff/csa_core.toml`, passes DRC, LVS, extraction and its loop row. Every unmet row is
 listed with its reason in `signoff/pending`.
 
