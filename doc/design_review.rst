@@ -465,29 +465,28 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
        front draws 44.5 uA 1 ms after ``en`` falls.
      - high
      - A pdb-gated pfet holds each ota's output gate at vdd.
-     - ``powerdown_entry``, row ``powerdown_entry`` at every corner, 1 and 50 nA (``signoff sim`` on
-       c9ed266: 0.24 uA at fast_hot, met)
+     - ``powerdown_entry``, row ``powerdown_entry`` at every corner, 1 and 50 nA (CI on e0d10bc: 0.25
+       to 0.27 uA at fast_hot, met)
    * - D40
      - Least slope near 2 pC at slow_cold: stage 3's input resistor outpulls ``xota2``'s sink at the
        foot of ``o2``'s swing, 0.077 mV/fC between 1.95 and 2 pC.
      - high
      - Stage 3 at twice its impedance, same gain and time constant.
-     - ``mono`` with steps at 1.8, 1.9 and 1.95 pC, row ``monotonic`` (``signoff sim`` on 4ee0a38: 0.119
-       to 0.122 mV/fC, met)
+     - ``mono`` with steps at 1.8, 1.9 and 1.95 pC, row ``monotonic`` (CI on e0d10bc: 0.119 to
+       0.122 mV/fC, met)
    * - D41
      - Wake-up at slow_cold: the reset opens with charge left on the input, and the offset pairs wind
        the slow node 14 mV past its setting; 9.0 mV off at ``ready`` at 1 nA.
      - high
      - An input offset pair takes that charge; the slow-node pairs start 2 us later.
-     - ``wakeup`` judged against the acquiring copy (``signoff sim`` on 3e2a3cb: slow_cold 1 and
-       50 nA still open, listed)
+     - ``wakeup`` judged against the acquiring copy (CI on e0d10bc: met at tt and fast_hot, slow_cold
+       1 and 50 nA open, listed)
    * - D42
      - Wake-up with the input at vss (0 nA): the shaper's first stage takes the CSA's climb and holds
        ``o1`` at its floor; 11 mV off at ``ready``.
      - high
      - The first stage is shorted through reset.
-     - ``wakeup`` row ``wakeup_low`` (``signoff sim`` on 3e2a3cb: tt and fast_hot met, slow_cold open,
-       listed)
+     - ``wakeup`` row ``wakeup_low`` (CI on e0d10bc: tt and fast_hot met, slow_cold open, listed)
    * - D43
      - Sequencer cell netlist simulated with time steps of 1 ns or more counts wrongly and raises
        ``ready`` 0.3 us after ``en``.
