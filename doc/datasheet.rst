@@ -11,9 +11,9 @@ CSA core extracted, other blocks schematic).
 The range comes from dynamic signal compression. The charge-sensitive amplifier (CSA) integrates onto
 an nfet_01v8 used as a MOS capacitor in parallel with a small MIM. A small charge leaves the capacitor's
 channel depleted, so the feedback capacitance is near 0.15 pF and the gain is about 5.8 mV/fC at the
-shaper's peak at tt (``mono`` in ``make datasheet-figures`` on 0995d2f, CSA core extracted). A large charge raises the capacitor's gate-source voltage until the channel inverts, and
-the feedback capacitance grows towards 9 pF, so the gain falls roughly logarithmically to 0.12 mV/fC at
-2 pC. A Krummenacher transconductor resets the CSA continuously, sets its rest point and so the onset of
+shaper's peak at tt (``mono`` in ``make datasheet-figures`` on be02105, CSA core extracted). A large
+charge raises the capacitor's gate-source voltage until the channel inverts, and the feedback
+capacitance grows towards 9 pF, so the gain falls roughly logarithmically to 0.12 mV/fC at 2 pC. A Krummenacher transconductor resets the CSA continuously, sets its rest point and so the onset of
 compression, and sinks up to 50 nA of detector leakage. A CR-(RC)2 shaper with a 1 us peaking time
 drives the output.
 
@@ -153,7 +153,7 @@ fast_hot (``core_stability``) and covers 53,405 um2.
 Curves
 ------
 
-The curves come from ``make datasheet-figures`` and ``make model-records`` on commit 0995d2f (tt, CSA core
+The curves come from ``make datasheet-figures`` and ``make model-records`` on commit be02105 (tt, CSA core
 extracted, other blocks schematic, unless a caption says otherwise).
 
 .. figure:: figures/transfer_tt.png
@@ -163,7 +163,7 @@ extracted, other blocks schematic, unless a caption says otherwise).
 
 .. figure:: figures/pulses_tt.png
 
-   Pulse shapes at 1.03, 18.4 and 2000 fC (``mono``); the peak comes at 1.09, 1.03 and 0.84 us.
+   Pulse shapes at 1.03, 18.4 and 2000 fC (``mono``); the peak comes at 1.05, 1.01 and 0.82 us.
 
 .. figure:: figures/cap_cv.png
 
@@ -172,14 +172,14 @@ extracted, other blocks schematic, unless a caption says otherwise).
 
 .. figure:: figures/enc_cdet.png
 
-   ENC against detector capacitance at 1 nA and 27 C (``enc``): 203, 268, 398 and 655 e- rms at 5, 10,
-   20 and 40 pF, about 139 e- plus 12.9 e- per pF.
+   ENC against detector capacitance at 1 nA and 27 C (``enc``): 202, 266, 396 and 652 e- rms at 5, 10,
+   20 and 40 pF, about 138 e- plus 12.9 e- per pF.
 
 .. figure:: figures/wakeup_tt.png
 
    A wake-up at 1 nA with the sequencer's RTL co-simulated (``wakeup``): ``en`` at 1 us, the baseline
-   within 2 mV 10.95 us later, ``ready`` at 18.15 us after ``en``, and a 10 fC probe after ``ready``
-   within 0.33 % of a channel kept acquiring.
+   within 2 mV of a channel kept acquiring 11.49 us later, ``ready`` at 18.15 us after ``en``, and a
+   10 fC probe after ``ready`` within 0.97 % of that channel.
 
 .. figure:: figures/csa_core_layout.png
 
@@ -240,11 +240,11 @@ prints the worst difference over the larger of 5 % and 1 mV.
      - 1 pC, model 3.6 % low
 
 ``make model-records`` runs the model, with the parameters that ``agree`` fitted at tt in the same make
-run, over 200 charges and a 10 kHz pulse train; neither is run in CI. On commit 0995d2f the model's peak rises monotonically over the 200 charges from
-2.81 mV at 0.5 fC to 937.7 mV at 2 pC, with a least slope of 0.122 mV/fC between 1.92 and 2 pC. A train of
-20 fC pulses at 10 kHz shifts the baseline by at most 0.63 mV and moves the peaks by -1.0 % to +0.3 %;
-2 pC and 2 fC in turn shift it by less than 0.1 mV and move the peaks by at most 0.2 %. The script
-flagged no failure. Under the planted shaper fault (``tests/faults/shaper_feedback_mim_size.patch``) the
+run, over 200 charges and a 10 kHz pulse train; neither is run in CI. On commit be02105 the model's
+peak rises monotonically over the 200 charges from 2.85 mV at 0.5 fC to 960.5 mV at 2 pC, with a least
+slope of 0.131 mV/fC between 1.92 and 2 pC. A train of 20 fC pulses at 10 kHz shifts the baseline by at
+most 0.63 mV and moves the peaks by -1.0 % to +0.3 %; 2 pC and 2 fC in turn shift it by less than
+0.1 mV and move the peaks by at most 0.21 %. The script flagged no failure. Under the planted shaper fault (``tests/faults/shaper_feedback_mim_size.patch``) the
 fit follows the circuit: ``agree`` at tt on a patched copy of 0995d2f (scratch, CSA core extracted)
 gave a differentiator of 580 ns against 328 ns and still agreed (worst ratio 0.96), while the peaking
 row failed at slow_cold (1.466 us, ``pulse`` on the same copy).
