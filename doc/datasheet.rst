@@ -4,7 +4,7 @@ rappel-front datasheet
 rappel-front is a one-channel charge readout for SKY130, delivered as a hard macro for a handheld
 intraoperative radiation probe. It reads a 10 pF silicon diode from 0.5 fC to 2 pC in one range and
 draws 1.67 mW while acquiring. Between bursts it powers down to 0.44 uA at fast_hot, which the front
-reaches within about 100 us of ``en`` falling, and ``ready`` rises 18.15 us after ``en`` returns, with
+reaches within about 100 us of ``en`` falling (``powerdown_entry``, ``signoff sim`` on c9ed266), and ``ready`` rises 18.15 us after ``en`` returns, with
 the baseline settled except in the open cases listed at the end (CI's sign-off run on commit e0d10bc,
 CSA core extracted, other blocks schematic).
 
@@ -106,7 +106,7 @@ high. Every bias line is off, every output stage is held off, and the Krummenach
 on its capacitor, the leakage setting it had. When ``en`` rises the sequencer runs through the phases below, counting periods of
 ``clk``, and gates its own clock off once ``ready`` is high. ``en`` low at any phase clears every output
 at once, and a later rise starts the sequence again from the beginning. The front's current falls
-within about 100 us, and 1 ms after ``en`` falls from acquisition it draws 0.25 to 0.27 uA at fast_hot and a few
+within about 100 us (``signoff sim`` on c9ed266), and 1 ms after ``en`` falls from acquisition it draws 0.25 to 0.27 uA at fast_hot and a few
 nanoamperes at tt and slow_cold (``powerdown_entry`` in the table, which leaves out the sequencer's
 cells).
 
@@ -285,8 +285,8 @@ baseline is judged against a copy of the channel that stays acquiring.
      - Reason
    * - Wake-up at 1 nA, slow_cold
      - 1.08 mV off at ``ready``, then 2.09 mV before the probe
-     - The Krummenacher's 0.25 nA reference wakes over some 40 us, so the pair runs without its fixed
-       tail after boost; four attempts on the reference are recorded in ``doc/notes.rst``
+     - The Krummenacher's 0.25 nA reference wakes over some 40 us (scratch transients on 7c28424), so
+       the pair runs without its fixed tail after boost; four attempts on the reference are recorded in ``doc/notes.rst``
    * - Wake-up at 50 nA, slow_cold
      - 4.45 mV off before the probe, which reads within 1 %
      - As above
