@@ -2,12 +2,16 @@ import argparse
 import dataclasses
 import sys
 
+import numpy as np
+
 from meas import MeasurementError, cli, wrdata
 from meas.waveform import BASELINE_GUARD, BASELINE_SPAN, edges, find_pulses, last_excursion, measure_peaks
 
 BAND = 2e-3
 PROBE_TOLERANCE = 0.05
 LEAST_PROBE_PEAK = 10e-3
+# the baseline is held from this long after en up to the probe
+HOLD_FROM = 20e-6
 STARTS = {"held": "wake_us", "empty": "wake_empty_us", "low": "wake_low_us"}
 
 
@@ -19,7 +23,29 @@ class Wakeup:
     probe_ratio: float
 
 
-def wakeup_times(record):
+@dataclasses.dataclass
+class Start:
+    # what one waking channel's record gives, and every fault found in it
+    baseline_offset: float
+    wakeup: Wakeup | None
+    faults: list
+
+
+def baseline_offset(time, waking, final, enable, probe_start, name):
+    # the largest distance from the steady state between HOLD_FROM after en and the probe
+    start = enable + HOLD_FROM
+    stop = probe_start - BASELINE_GUARD
+    if stop <= start:
+        raise MeasurementError(
+            f"{name}: the probe at {probe_start * 1e6:.6g} us leaves no baseline from "
+            f"{HOLD_FROM * 1e6:g} us after en rises at {enable * 1e6:.6g} us"
+        )
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, waking)
+    return float(np.max(np.abs(np.concatenate((ends, waking[inside])) - final)))
+
+
+def read_start(record):
     time = record.require_scale("time")
     waking = record.real("waking")
     acquiring = record.real("acquiring")
@@ -57,6 +83,7 @@ def wakeup_times(record):
     # baseline would pass an offset that only the slow loop removes, over milliseconds
     final = acquire_probe.baseline
     final_start = probes[0].start - BASELINE_GUARD - BASELINE_SPAN
+    offset = baseline_offset(time, waking, final, enable, probes[0].start, name)
     before = time <= probes[0].start - BASELINE_GUARD
     settled = last_excursion(time[before], waking[before], final, BAND, enable)
     if settled is None:
@@ -98,24 +125,36 @@ def wakeup_times(record):
             f"the probe peaks at {wake_probe.peak * 1e3:.4g} mV in the woken channel and "
             f"{acquire_probe.peak * 1e3:.4g} mV in the acquiring one ({(ratio - 1) * 100:+.3g} %)"
         )
-    if faults:
-        raise MeasurementError(f"{name}: " + "; ".join(faults))
-    return Wakeup(enable, settled, ready, ratio)
+    return Start(offset, None if faults else Wakeup(enable, settled, ready, ratio), faults)
+
+
+def wakeup_times(record):
+    start = read_start(record)
+    if start.faults:
+        raise MeasurementError(f"{record.path.name}: " + "; ".join(start.faults))
+    return start.wakeup
 
 
 def wakeup(directory, errors):
     found = []
     for start, figure in STARTS.items():
+        path = directory / f"wake_{start}.txt"
         try:
-            times = wakeup_times(wrdata.read(directory / f"wake_{start}.txt"))
+            read = read_start(wrdata.read(path))
         except MeasurementError as error:
             errors.append(str(error))
             continue
-        found += [
-            (figure, (times.ready - times.enable) * 1e6),
-            (f"settle_{start}_us", (times.settled - times.enable) * 1e6),
-            (f"probe_{start}_ratio", times.probe_ratio),
-        ]
+        if read.faults:
+            errors.append(f"{path.name}: " + "; ".join(read.faults))
+        else:
+            times = read.wakeup
+            found += [
+                (figure, (times.ready - times.enable) * 1e6),
+                (f"settle_{start}_us", (times.settled - times.enable) * 1e6),
+                (f"probe_{start}_ratio", times.probe_ratio),
+            ]
+        # the held baseline is judged even where the wake-up itself fails
+        found.append((f"baseline_{start}_mv", read.baseline_offset * 1e3))
     if not found:
         raise MeasurementError("; ".join(errors))
     return found

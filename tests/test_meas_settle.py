@@ -45,6 +45,7 @@ def wake_record(
     supply=1.8,
     enable_high=None,
     stop=35e-6,
+    bumps=(),
 ):
     # en and ready switch in 10 ns, so each edge crosses half supply 5 ns after it starts
     time = np.unique(np.concatenate([np.arange(0, stop, 10e-9)] + [start + np.arange(0, 40e-9, 1e-9) for start in probes]))
@@ -52,6 +53,8 @@ def wake_record(
     waking = np.zeros_like(time)
     after = time > enable[-1]
     waking[after] = FINAL + excursion * np.exp(-(time[after] - enable[-1]) / tau) + drift * (time[after] - 25e-6)
+    for start, stop_at, value in bumps:
+        waking[(time >= start) & (time < stop_at)] += value
     acquiring = np.full_like(time, FINAL + acquire_offset)
     current = np.zeros_like(time)
     for start in probes:
@@ -69,6 +72,16 @@ def wake_record(
     wrdata.write(path, "time", time, vectors)
 
 
+def figures(directory):
+    # the figures of the records that exist; a fault in any of them fails
+    errors = []
+    found = settle.figures(directory, errors)
+    faults = [error for error in errors if "no such file" not in error]
+    if faults:
+        raise MeasurementError("; ".join(faults))
+    return found
+
+
 def settling(tau=1e-6, excursion=0.6):
     return (5e-6 + tau * np.log(excursion / 2e-3) - 5.005e-6) * 1e6
 
@@ -77,16 +90,19 @@ def test_wakeup_figures(tmp_path):
     wake_record(tmp_path / "wake_held.txt")
     wake_record(tmp_path / "wake_empty.txt", ready_at=17e-6, tau=1.5e-6, wake_gain=0.97)
     wake_record(tmp_path / "wake_low.txt", ready_at=16e-6, tau=0.8e-6, excursion=-1.2)
-    assert settle.figures(tmp_path) == [
+    assert figures(tmp_path) == [
         ("wake_us", pytest.approx(10.0, abs=1e-3)),
         ("settle_held_us", pytest.approx(settling(), abs=2e-3)),
         ("probe_held_ratio", pytest.approx(1.0, abs=2e-3)),
+        ("baseline_held_mv", pytest.approx(0.0, abs=1e-3)),
         ("wake_empty_us", pytest.approx(12.0, abs=1e-3)),
         ("settle_empty_us", pytest.approx(settling(tau=1.5e-6), abs=3e-3)),
         ("probe_empty_ratio", pytest.approx(0.97, abs=2e-3)),
+        ("baseline_empty_mv", pytest.approx(0.0, abs=1e-3)),
         ("wake_low_us", pytest.approx(11.0, abs=1e-3)),
         ("settle_low_us", pytest.approx(settling(tau=0.8e-6, excursion=1.2), abs=2e-3)),
         ("probe_low_ratio", pytest.approx(1.0, abs=2e-3)),
+        ("baseline_low_mv", pytest.approx(0.0, abs=1e-3)),
     ]
 
 
@@ -95,7 +111,7 @@ def test_settling_is_judged_against_the_acquiring_baseline(tmp_path, offset):
     # the woken channel ends 1.5 mV from the acquiring copy, so it enters the 2 mV band early on the
     # side where the offset meets the excursion and late on the other
     wake_record(tmp_path / "wake_held.txt", acquire_offset=offset)
-    settled = dict(settle.figures(tmp_path))["settle_held_us"]
+    settled = dict(figures(tmp_path))["settle_held_us"]
     expected = (5e-6 + 1e-6 * np.log(0.6 / (2e-3 + offset)) - 5.005e-6) * 1e6
     assert settled == pytest.approx(expected, abs=3e-3)
 
@@ -105,22 +121,58 @@ def test_an_offset_from_the_acquiring_baseline_fails(tmp_path, offset):
     # a woken baseline that is flat but 5 mV off the steady state never settles
     wake_record(tmp_path / "wake_held.txt", acquire_offset=offset)
     with pytest.raises(MeasurementError, match="still outside the 2 mV band"):
-        settle.figures(tmp_path)
+        figures(tmp_path)
+
+
+@pytest.mark.parametrize("offset", [-5e-3, 5e-3])
+def test_the_baseline_offset_is_given_where_the_wakeup_fails(tmp_path, offset):
+    wake_record(tmp_path / "wake_empty.txt", acquire_offset=offset)
+    errors = []
+    found = dict(settle.figures(tmp_path, errors))
+    assert found["baseline_empty_mv"] == pytest.approx(5.0, abs=1e-3)
+    assert "wake_empty_us" not in found
+    assert any("wake_empty.txt" in error and "still outside the 2 mV band" in error for error in errors)
+
+
+@pytest.mark.parametrize(
+    "bumps, expected",
+    [
+        # en rises at 5 us, so the baseline is held from 25 us to the probe's guard at 29.95 us
+        ([(23e-6, 24.9e-6, 8e-3)], 0.0),
+        ([(25.1e-6, 26e-6, 8e-3)], 8.0),
+        ([(29.9e-6, 29.94e-6, -8e-3)], 8.0),
+        ([(26e-6, 27e-6, 3e-3), (28e-6, 29e-6, -4e-3)], 4.0),
+        ([(26e-6, 27e-6, -4e-3), (28e-6, 29e-6, 3e-3)], 4.0),
+        ([(26e-6, 27e-6, 4e-3), (28e-6, 29e-6, -3e-3)], 4.0),
+        ([(26e-6, 27e-6, -3e-3), (28e-6, 29e-6, 4e-3)], 4.0),
+    ],
+)
+def test_baseline_offset_from_20_us_after_enable(tmp_path, bumps, expected):
+    wake_record(tmp_path / "wake_low.txt", bumps=bumps)
+    errors = []
+    found = dict(settle.figures(tmp_path, errors))
+    assert found["baseline_low_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_a_probe_within_20_us_of_enable_leaves_no_baseline(tmp_path):
+    wake_record(tmp_path / "wake_held.txt", enable=(12e-6,), ready_at=22e-6)
+    with pytest.raises(MeasurementError, match="leaves no baseline"):
+        figures(tmp_path)
 
 
 def test_wakeup_uses_the_last_enable(tmp_path):
     wake_record(tmp_path / "wake_held.txt", enable=(1e-6, 5e-6), enable_falls=(2e-6,), ready_falls=(3e-6,))
-    assert settle.figures(tmp_path)[0] == ("wake_us", pytest.approx(10.0, abs=1e-3))
+    assert dict(figures(tmp_path))["wake_us"] == pytest.approx(10.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("gain, passes", [(0.94, False), (0.97, True), (1.03, True), (1.06, False)])
 def test_probe_within_five_percent_either_way(tmp_path, gain, passes):
     wake_record(tmp_path / "wake_held.txt", wake_gain=gain)
     if passes:
-        assert dict(settle.figures(tmp_path))["probe_held_ratio"] == pytest.approx(gain, abs=2e-3)
+        assert dict(figures(tmp_path))["probe_held_ratio"] == pytest.approx(gain, abs=2e-3)
     else:
         with pytest.raises(MeasurementError, match=re.escape(f"({(gain - 1) * 100:+.3g} %)")):
-            settle.figures(tmp_path)
+            figures(tmp_path)
 
 
 @pytest.mark.parametrize(
@@ -148,19 +200,19 @@ def test_probe_within_five_percent_either_way(tmp_path, gain, passes):
 def test_wakeup_faults_fail(tmp_path, options, message):
     wake_record(tmp_path / "wake_held.txt", **options)
     with pytest.raises(MeasurementError, match=message):
-        settle.figures(tmp_path)
+        figures(tmp_path)
 
 
 def test_every_fault_is_named(tmp_path):
     wake_record(tmp_path / "wake_held.txt", ready_at=9e-6, wake_gain=0.7)
     with pytest.raises(MeasurementError, match="before the output settles.*-30 %"):
-        settle.figures(tmp_path)
+        figures(tmp_path)
 
 
 def test_enable_judged_against_its_own_supply(tmp_path):
     wake_record(tmp_path / "wake_held.txt", supply=1.62, enable_high=0.95)
     enable = 5e-6 + 10e-9 * 0.81 / 0.95
-    assert settle.figures(tmp_path)[0][1] == pytest.approx((15.005e-6 - enable) * 1e6, abs=1e-4)
+    assert dict(figures(tmp_path))["wake_us"] == pytest.approx((15.005e-6 - enable) * 1e6, abs=1e-4)
 
 
 @pytest.mark.parametrize("failing", ["held", "empty", "low"])
