@@ -195,7 +195,8 @@ Over a 1 s power-down at fast_hot and 50 nA the held slow node droops 0.99 mV fr
 present leakage, and nothing does that before ``ready``. At 0 nA, where the empty node is close to its
 setting, the channel wakes at every corner; at 1 and 50 nA a 10 fC probe after ``ready`` reads 11 to
 13 % and 75 to 81 % low (``signoff sim`` of ``wakeup`` on 3e2a3cb, CSA core extracted, other blocks
-schematic). A first power-up fails the same way. At tt with 1 nA, a 50 us supply ramp and ``en``
+schematic). At slow_cold and 1 nA the baseline is still 9.58 mV over the acquiring copy's 20 us after
+``en``, as ``csa_out`` drifts down at 6.7 mV/us once boost ends (``signoff sim`` on 21e7f5c). A first power-up fails the same way. At tt with 1 nA, a 50 us supply ramp and ``en``
 raised 2 us after it, a 10 fC probe reads 10 % low 10 us after ``ready`` and 18.7 % low from 0.5 ms
 on, while the baseline is within 0.1 mV because the shaper is ac coupled. The gain stays more than
 5 % low until about 52 ms after ``ready``, as the slow node charges to its setting through m4 (scratch
@@ -298,6 +299,10 @@ baseline is judged against a copy of the channel that stays acquiring.
      - probe 11 to 13 % and 75 to 81 % low; a first power-up stays more than 5 % low for about 52 ms
        after ``ready``
      - Nothing brings the slow node to the leakage setting before ``ready``
+   * - Baseline from an empty slow node, 1 nA, slow_cold
+     - 9.58 mV off 20 us after ``en`` (``signoff sim`` of ``wakeup`` on 21e7f5c)
+     - The input offset pair sinks the leakage through boost, so the node is never filled and
+       ``csa_out`` drifts after boost; three attempts are recorded in ``doc/notes.rst``
    * - Crossed corners (not rows, ``make crossed`` on 3e4d94b, CSA core extracted)
      - CSA loop in reset 33.0 deg at sf, 1.62 V, 0 C (31.5 deg with the shaper's first stage shorted
        through reset, ``signoff sim`` on 4866d7a); output ceiling 7.6 mV at fs, 1.98 V, 70 C and 31.6 mV

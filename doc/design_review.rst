@@ -499,3 +499,9 @@ commit 4cc89df, with the CSA core extracted and the other blocks schematic.
      - medium
      - The datasheet requires ``en`` low while vdd ramps; the empty start stays listed open.
      - Scratch power-up transient at tt on 3e2a3cb
+   * - D45
+     - Empty slow node, slow_cold, 1 nA: the input offset pair sinks the leakage through boost, and the
+       baseline then drifts 9.58 mV off.
+     - high
+     - None kept; three attempts recorded.
+     - ``wakeup`` row ``wakeup_empty_baseline`` (``signoff sim`` on 21e7f5c, open, listed)
