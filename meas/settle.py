@@ -140,21 +140,21 @@ def wakeup(directory, errors):
     for start, figure in STARTS.items():
         path = directory / f"wake_{start}.txt"
         try:
-            read = read_start(wrdata.read(path))
+            result = read_start(wrdata.read(path))
         except MeasurementError as error:
             errors.append(str(error))
             continue
-        if read.faults:
-            errors.append(f"{path.name}: " + "; ".join(read.faults))
+        if result.faults:
+            errors.append(f"{path.name}: " + "; ".join(result.faults))
         else:
-            times = read.wakeup
+            times = result.wakeup
             found += [
                 (figure, (times.ready - times.enable) * 1e6),
                 (f"settle_{start}_us", (times.settled - times.enable) * 1e6),
                 (f"probe_{start}_ratio", times.probe_ratio),
             ]
-        # the held baseline is judged even where the wake-up itself fails
-        found.append((f"baseline_{start}_mv", read.baseline_offset * 1e3))
+        # the baseline figure stands even where the wake-up itself fails
+        found.append((f"baseline_{start}_mv", result.baseline_offset * 1e3))
     if not found:
         raise MeasurementError("; ".join(errors))
     return found
