@@ -196,8 +196,9 @@ present leakage, and nothing does that before ``ready``. At 0 nA, where the empt
 setting, the channel wakes at every corner; at 1 and 50 nA a 10 fC probe after ``ready`` reads 11 to
 13 % and 75 to 81 % low (``signoff sim`` of ``wakeup`` on 3e2a3cb, CSA core extracted, other blocks
 schematic). At slow_cold and 1 nA the baseline is still 9.58 mV over the acquiring copy's 20 us after
-``en``, as ``csa_out`` drifts down at 6.7 mV/us once boost ends (``signoff sim`` on 21e7f5c). A first power-up fails the same way. At tt with 1 nA, a 50 us supply ramp and ``en``
-raised 2 us after it, a 10 fC probe reads 10 % low 10 us after ``ready`` and 18.7 % low from 0.5 ms
+``en``, as ``csa_out`` drifts down at 6.7 mV/us once boost ends (``signoff sim`` of ``wakeup`` on
+21e7f5c, CSA core extracted, other blocks schematic). A first power-up fails the same way. At tt with
+1 nA, a 50 us supply ramp and ``en`` raised 2 us after it, a 10 fC probe reads 10 % low 10 us after ``ready`` and 18.7 % low from 0.5 ms
 on, while the baseline is within 0.1 mV because the shaper is ac coupled. The gain stays more than
 5 % low until about 52 ms after ``ready``, as the slow node charges to its setting through m4 (scratch
 transient on 3e2a3cb, sequencer RTL co-simulated, CSA core extracted). These rows are open (below).
