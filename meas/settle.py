@@ -153,7 +153,7 @@ def wakeup(directory, errors):
                 (f"settle_{start}_us", (times.settled - times.enable) * 1e6),
                 (f"probe_{start}_ratio", times.probe_ratio),
             ]
-        # the baseline figure stands even where the wake-up itself fails
+        # the baseline figure stands beside the wake-up's faults; a record without en, ready or its probe gives none
         found.append((f"baseline_{start}_mv", result.baseline_offset * 1e3))
     if not found:
         raise MeasurementError("; ".join(errors))
